@@ -1,0 +1,28 @@
+fusrail load_step: undershoot for a 0.1 to 10 mA step
+* ------------------------------------------------------------------------------
+* load_step.sp  load step from 0.1 to 10 mA in 1 us
+* ------------------------------------------------------------------------------
+
+.param vdd=2.5 range=1 iload=0.1m esr=0.02 enable=1 step_load=10m
+.include cells/fusrail_core.spice
+.include cells/fusrail.spice
+.include benches/board.inc
+
+vensrc   ensrc   0 pwl(0 0 1u 0 {1u+10n} {enable*vdd})
+vloadctl loadctl 0 pwl(0 {iload} 30u {iload} 31u {step_load})
+
+xdut vin 0 en range vref vout fusrail
+
+* bias monitor, a copy of the unit device
+vmon monsup 0 1.5
+xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vmon) v(loadctl)
+tran 10n 45u
+let imon = -i(vmon)
+wrdata load_step.txt v(vout) imon v(loadctl)
+.endc
+.end

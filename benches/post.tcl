@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------------------
+# post.tcl  figures of one bench from its waveform tables
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable folder ""
+    variable settle_window    2e-6
+    variable quiescent_window 20e-6
+    variable standby_vout_max 0.9
+    variable stability_fmax   1e9
+    variable psrr_frequency   1e5
+    variable benches {regulate wake accuracy stability load_step psrr quiescent
+                      bias_start standby}
+}
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+proc post::figure {name value} {
+    puts [format "%s = %.9g" $name $value]
+}
+
+proc post::withhold {names reason} {
+    foreach name $names {
+        puts "withheld: $name, $reason"
+    }
+}
+
+# Run body in the bench scope. On failure the named figures are withheld with
+# the error as reason, and 0 is returned.
+proc post::attempt {names body} {
+    if {[catch {uplevel 1 $body} message]} {
+        withhold $names [string map {\n " "} $message]
+        return 0
+    }
+    return 1
+}
+
+# ==============================================================================
+# Inputs and shared steps
+# ==============================================================================
+
+proc post::load {name columns} {
+    variable folder
+    return [measure::read_table [file join $folder $name] $columns]
+}
+
+proc post::values {name keys} {
+    variable folder
+    return [measure::read_values [file join $folder $name] $keys]
+}
+
+proc post::require_alive {vout ibias {run ""}} {
+    if {![measure::alive $vout $ibias]} {
+        set where [expr {$run eq "" ? "" : " at $run"}]
+        error [format "regulator not alive%s (vout %.4g V, ibias %.4g A)" $where $vout $ibias]
+    }
+}
+
+# Means of columns over the last span of a table.
+proc post::tail_means {table span columns} {
+    set times [dict get $table time]
+    set end   [lindex $times end]
+    return [lmap column $columns {
+        measure::mean $times [dict get $table $column] [expr {$end - $span}] $end
+    }]
+}
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+
+proc post::regulate {} {
+    variable settle_window
+    set table [load regulate.txt {v(vout) imon}]
+
+    attempt vout_v {
+        lassign [tail_means $table $settle_window {v(vout) imon}] vout ibias
+        require_alive $vout $ibias
+        figure vout_v $vout
+    }
+}
+
+proc post::wake {} {
+    variable settle_window
+    set table [load wake.txt {v(vout) imon v(en) i(vin_meter)}]
+    set times [dict get $table time]
+
+    attempt {t_wake_us vout_v charge_ma} {
+        lassign [tail_means $table $settle_window {v(vout) imon v(en)}] vout ibias en
+        require_alive $vout $ibias
+        set t_en [measure::cross $times [dict get $table v(en)] [expr {0.5 * $en}] rise]
+        set t_wake [measure::settle $times [dict get $table v(vout)] $vout 0.01 $t_en]
+        figure t_wake_us [expr {1e6 * $t_wake}]
+        figure vout_v    $vout
+
+        # supply current while the output charges from 20 to 80 % of final
+        set output [dict get $table v(vout)]
+        set t_low  [measure::cross $times $output [expr {0.2 * $vout}] rise $t_en]
+        set t_high [measure::cross $times $output [expr {0.8 * $vout}] rise $t_en]
+        figure charge_ma [expr {1e3 * [measure::mean $times [dict get $table i(vin_meter)] $t_low $t_high]}]
+    }
+}
+
+proc post::accuracy {} {
+    variable settle_window
+    set names   {vout_error_pct eaout_v eaout_swing_mv}
+    set columns {v(vout) imon eaout v(loadctl)}
+    set table [load accuracy.txt $columns]
+    set times [dict get $table time]
+    set load  [dict get $table v(loadctl)]
+
+    # full load until the load control falls to half, half load to the end
+    attempt $names {
+        set t_half [measure::cross $times $load [expr {0.75 * [lindex $load 0]}] fall]
+        set start  [expr {$t_half - $settle_window}]
+        lassign [lmap column {v(vout) imon eaout} {
+            measure::mean $times [dict get $table $column] $start $t_half
+        }] vout ibias eaout
+        require_alive $vout $ibias
+        lassign [tail_means $table $settle_window {v(vout) imon eaout}] vout_half ibias_half eaout_half
+        require_alive $vout_half $ibias_half "half load"
+        figure vout_error_pct [expr {100.0 * ($vout - 1.8) / 1.8}]
+        figure eaout_v        $eaout
+        figure eaout_swing_mv [expr {1000.0 * ($eaout - $eaout_half)}]
+    }
+}
+
+proc post::load_step {} {
+    variable settle_window
+    set table  [load load_step.txt {v(vout) imon v(loadctl)}]
+    set times  [dict get $table time]
+    set vout   [dict get $table v(vout)]
+    set load   [dict get $table v(loadctl)]
+
+    # the step starts where the load control has moved 1 % of its way
+    attempt {undershoot_mv overshoot_mv} {
+        set first  [lindex $load 0]
+        set last   [measure::extreme $times $load [lindex $times 0] [lindex $times end] max]
+        set t_step [measure::cross $times $load [expr {$first + 0.01 * ($last - $first)}] rise]
+        set start  [expr {$t_step - $settle_window}]
+        set before [measure::mean $times $vout $start $t_step]
+        require_alive $before [measure::mean $times [dict get $table imon] $start $t_step]
+        set low  [measure::extreme $times $vout $t_step [lindex $times end] min]
+        set high [measure::extreme $times $vout $t_step [lindex $times end] max]
+        figure undershoot_mv [expr {max(0.0, 1000.0 * ($before - $low))}]
+        figure overshoot_mv  [expr {max(0.0, 1000.0 * ($high - $before))}]
+    }
+}
+proc post::quiescent {} {
+    variable quiescent_window
+    set columns {v(vout) imon i(vin_meter)}
+    set table [load quiescent.txt $columns]
+
+    attempt iq_ua {
+        lassign [tail_means $table $quiescent_window $columns] vout ibias iin
+        require_alive $vout $ibias
+        figure iq_ua [expr {1e6 * $iin}]
+    }
+}
+
+proc post::standby {} {
+    variable quiescent_window
+    variable standby_vout_max
+    set columns {v(vout) i(vin_meter)}
+    set table [load standby.txt $columns]
+
+    attempt ioff_ua {
+        lassign [tail_means $table $quiescent_window $columns] vout iin
+        if {!($vout < $standby_vout_max)} {
+            error [format "output not off (vout %.4g V)" $vout]
+        }
+        figure ioff_ua [expr {1e6 * abs($iin)}]
+    }
+}
+
+proc post::bias_start {} {
+    variable settle_window
+    set table [load bias_start.txt {v(vout) imon v(ensrc)}]
+    set times [dict get $table time]
+
+    # The edge ends where the enabling source last enters 99 % of its final
+    # value. A start that is complete by then reads 0.
+    attempt t_start_us {
+        lassign [tail_means $table $settle_window {v(vout) imon v(ensrc)}] vout ibias enable
+        require_alive $vout $ibias
+        set t_edge  [measure::reach $times [dict get $table v(ensrc)] [expr {0.99 * $enable}] [lindex $times 0]]
+        set t_start [measure::reach $times [dict get $table imon] [expr {0.9 * $ibias}] $t_edge]
+        figure t_start_us [expr {1e6 * $t_start}]
+    }
+}
+
+proc post::stability {} {
+    variable stability_fmax
+    set probe {vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im}
+    set table [load stability.txt $probe]
+    set op    [values stability.op {vout ibias}]
+    set margins {pm_deg gm_db f_unity_hz}
+
+    if {![attempt [linsert $margins 0 vout_op_v ibias_op_ua] {
+        require_alive [dict get $op vout] [dict get $op ibias]
+    }]} {
+        return
+    }
+    figure vout_op_v   [dict get $op vout]
+    figure ibias_op_ua [expr {1e6 * [dict get $op ibias]}]
+
+    attempt $margins {
+        lassign [measure::tian {*}[lmap column $probe {dict get $table $column}]] t_re t_im
+        set loop [measure::margins [dict get $table frequency] $t_re $t_im $stability_fmax]
+        figure pm_deg     [dict get $loop pm_deg]
+        figure gm_db      [dict get $loop gm_db]
+        figure f_unity_hz [dict get $loop f_unity]
+    }
+}
+
+proc post::psrr {} {
+    variable psrr_frequency
+    set table [load psrr.txt {real(h) imag(h)}]
+    set op    [values psrr.op {vout ibias}]
+    set freqs [dict get $table frequency]
+    set re    [dict get $table real(h)]
+    set im    [dict get $table imag(h)]
+
+    if {![attempt {psrr_dc_db psrr_100k_db} {
+        require_alive [dict get $op vout] [dict get $op ibias]
+    }]} {
+        return
+    }
+    attempt psrr_dc_db {
+        figure psrr_dc_db [expr {-[measure::gain_db $freqs $re $im [lindex $freqs 0]]}]
+    }
+    attempt psrr_100k_db {
+        figure psrr_100k_db [expr {-[measure::gain_db $freqs $re $im $psrr_frequency]}]
+    }
+}
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+proc post::main {arguments} {
+    variable folder
+    variable benches
+
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh benches/post.tcl BENCH"
+    }
+    set bench [lindex $arguments 0]
+    if {$bench ni $benches} {
+        error "unknown bench \"$bench\" (known: [join $benches {, }])"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    $bench
+}
+
+if {[catch {post::main $argv} message]} {
+    puts stderr "post: $message"
+    exit 1
+}
+exit 0
