@@ -39,10 +39,6 @@ let ncas_margin = v(xdut.ncs)
 let pcas_margin = v(vin) - v(xdut.pcs)
 meas tran ncas_margin_v avg ncas_margin from=9u to=10u
 meas tran pcas_margin_v avg pcas_margin from=9u to=10u
-let ninety = 0.9 * unit_a
-meas tran t90 when unit=ninety rise=last
-let start_us = (t90 - 1.01u) * 1e6
-echo "t_start_us = $&start_us"
 let unit_ua = unit_a * 1e6
 echo "unit_current_ua = $&unit_ua"
 let supply_ua = supply_a * 1e6

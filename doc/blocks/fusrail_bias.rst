@@ -21,7 +21,7 @@ With EN low, ENB pulls NBIAS and NCAS to VSS and EN pulls PBIAS and PCAS to VIN.
 3. Results
 ----------
 
-The figures below are from the schematic, run with `signoff sim signoff/fusrail.toml bias_block --corner CORNER`, with the gate loads of the EA and buffer on every output.
+The figures below are from the schematic. The first four rows come from `signoff sim signoff/fusrail.toml bias_block --corner CORNER`, with the gate loads of the EA and buffer on every output, and the start time from the bias_start row of `signoff run signoff/fusrail.toml`, in the whole regulator.
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +52,9 @@ The figures below are from the schematic, run with `signoff sim signoff/fusrail.
      - 0.324
      -
    * - Start after a 10 ns EN edge (us)
-     - 0.085
-     - 0.130
-     - 0.057
+     - 0.126
+     - 0.190
+     - 0.089
      - 0.5
 
 The unit current moves by -25 % and +53 % over the corners, because the resistor and the weak-inversion pair move in the same direction at each. The regulator's benches require at least half of the typical unit current, which the slow corner still meets. The supply current meets its 4 uA budget at tt only, and the quiescent rows are stated at tt.
-
-While EN itself ramps slowly through the mid-supply region, the injector and the partly conducting PBIAS clamp can alternate for a few microseconds, which is seen as a ripple on the unit current before it settles. The bias_start row times the start from the end of the edge, and this ripple ends before it.
