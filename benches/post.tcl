@@ -196,11 +196,11 @@ proc post::bias_start {} {
 proc post::stability {} {
     variable stability_fmax
     set probe {vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im}
-    set table [load stability.txt $probe]
+    set table [load stability.txt [concat $probe ea_re ea_im]]
     set op    [values stability.op {vout ibias}]
     set margins {pm_deg gm_db f_unity_hz}
 
-    if {![attempt [linsert $margins 0 vout_op_v ibias_op_ua] {
+    if {![attempt [linsert $margins 0 vout_op_v ibias_op_ua ea_gain_db] {
         require_alive [dict get $op vout] [dict get $op ibias]
     }]} {
         return
@@ -208,6 +208,11 @@ proc post::stability {} {
     figure vout_op_v   [dict get $op vout]
     figure ibias_op_ua [expr {1e6 * [dict get $op ibias]}]
 
+    attempt ea_gain_db {
+        figure ea_gain_db [measure::gain_db [dict get $table frequency] \
+                               [dict get $table ea_re] [dict get $table ea_im] \
+                               [lindex [dict get $table frequency] 0]]
+    }
     attempt $margins {
         lassign [measure::tian {*}[lmap column $probe {dict get $table $column}]] t_re t_im
         set loop [measure::margins [dict get $table frequency] $t_re $t_im $stability_fmax]

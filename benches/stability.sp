@@ -32,6 +32,7 @@ echo "ibias = $&imon" >> stability.op
 ac dec 50 1 1g
 let vx_v = v(fbdiv)
 let ix_v = i(vprobe)
+let ea = v(xdut.eaout_core) / v(fbcore)
 alterparam probe_v=0
 alterparam probe_i=1
 reset
@@ -39,7 +40,8 @@ ac dec 50 1 1g
 let vx_i = v(fbdiv)
 let ix_i = i(vprobe)
 
-* both injections, for the loop gain by Tian's formula in the measure
+* both injections, for the loop gain by Tian's formula in the measure, and the
+* EA's own gain from the voltage injection
 let vv_re = real(ac1.vx_v)
 let vv_im = imag(ac1.vx_v)
 let iv_re = real(ac1.ix_v)
@@ -48,8 +50,10 @@ let vi_re = real(vx_i)
 let vi_im = imag(vx_i)
 let ii_re = real(ix_i)
 let ii_im = imag(ix_i)
+let ea_re = real(ac1.ea)
+let ea_im = imag(ac1.ea)
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im
+wrdata stability.txt vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im ea_re ea_im
 .endc
 .end

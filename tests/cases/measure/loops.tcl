@@ -99,7 +99,7 @@ proc write_table {path loop first last per_decade} {
     set chan [open $path w]
     set stability [string equal [file tail $path] stability.txt]
     if {$stability} {
-        puts $chan " frequency       vv_re           vv_im           iv_re           iv_im           vi_re           vi_im           ii_re           ii_im          "
+        puts $chan " frequency       vv_re           vv_im           iv_re           iv_im           vi_re           vi_im           ii_re           ii_im           ea_re           ea_im          "
     } else {
         puts $chan [format " %-15s %-15s %-15s" frequency real(t) imag(t)]
     }
@@ -107,11 +107,12 @@ proc write_table {path loop first last per_decade} {
         set f [expr {10.0 ** (double($k) / $per_decade)}]
         lassign [response $loop $f] re im
         if {$stability} {
-            # An ideal probe: the voltage injection alone, with v = T / (1 + T).
+            # An ideal probe: the voltage injection alone, with v = T / (1 + T),
+            # and an inverting EA of 30 dB.
             set size [expr {(1.0 + $re) ** 2 + $im ** 2}]
             set v_re [expr {($re * (1.0 + $re) + $im * $im) / $size}]
             set v_im [expr {$im / $size}]
-            puts $chan [format " %.8e  %.8e  %.8e  0  0  0  0  0  0 " $f $v_re $v_im]
+            puts $chan [format " %.8e  %.8e  %.8e  0  0  0  0  0  0  -3.16227766e+01  0 " $f $v_re $v_im]
         } else {
             puts $chan [format " %.8e  %.8e  %.8e " $f $re $im]
         }
