@@ -198,6 +198,7 @@ proc post::stability {} {
     set probe {vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im}
     set table [load stability.txt [concat $probe ea_re ea_im]]
     set op    [values stability.op {vout ibias}]
+    set freqs [dict get $table frequency]
     set margins {pm_deg gm_db f_unity_hz}
 
     if {![attempt [linsert $margins 0 vout_op_v ibias_op_ua ea_gain_db] {
@@ -209,13 +210,12 @@ proc post::stability {} {
     figure ibias_op_ua [expr {1e6 * [dict get $op ibias]}]
 
     attempt ea_gain_db {
-        figure ea_gain_db [measure::gain_db [dict get $table frequency] \
-                               [dict get $table ea_re] [dict get $table ea_im] \
-                               [lindex [dict get $table frequency] 0]]
+        figure ea_gain_db [measure::gain_db $freqs [dict get $table ea_re] \
+                               [dict get $table ea_im] [lindex $freqs 0]]
     }
     attempt $margins {
         lassign [measure::tian {*}[lmap column $probe {dict get $table $column}]] t_re t_im
-        set loop [measure::margins [dict get $table frequency] $t_re $t_im $stability_fmax]
+        set loop [measure::margins $freqs $t_re $t_im $stability_fmax]
         figure pm_deg     [dict get $loop pm_deg]
         figure gm_db      [dict get $loop gm_db]
         figure f_unity_hz [dict get $loop f_unity]

@@ -6,7 +6,7 @@ fusrail_ea
 
 The error amplifier is an NMOS-input folded cascode. The input pair (INP on VREF, INN on FB) is 200 um² a side in two devices each, for about 0.6 mV of threshold sigma a device, and runs in weak inversion so that the tail node keeps its headroom at the slow corner. The pair folds into PMOS cascodes and a wide-swing NMOS cascode mirror. RANGE adds a second leg to the tail and to each fold source through series switches.
 
-The output resistance is set by a res_high_po gain resistor of about 72 kOhm in high range and 110 kOhm in low range, where RANGE shorts part of it. It returns to VREP, a diode-connected replica of the driver at 1/50 of its width. The replica is fed at the driver's current density at half of the range's full load, so with zero input the EA output sits where the driver needs to be at half load. The replica's own 1/gm adds to the resistor, by about 18 kOhm in high range and 200 kOhm in low range at their half-load currents. The replica also carries the resistor's current, so its 1/gm, and with it the EA gain, falls as the load rises.
+The output resistance is set by a res_high_po gain resistor of about 72 kOhm in high range and 110 kOhm in low range (estimated by hand from the kit's 325 Ohm a square), where RANGE shorts part of it. It returns to VREP, a diode-connected replica of the driver at 1/50 of its width. The replica is fed at the driver's current density at half of the range's full load, so with zero input the EA output sits where the driver needs to be at half load. The replica's own 1/gm adds to the resistor, by about 18 kOhm in high range and 200 kOhm in low range at their half-load currents, estimated as n·kT/q over the current. The replica also carries the resistor's current, so its 1/gm, and with it the EA gain, falls as the load rises.
 
 ENB clamps OUT to VSS while the regulator is disabled.
 

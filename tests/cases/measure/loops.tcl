@@ -108,11 +108,16 @@ proc write_table {path loop first last per_decade} {
         lassign [response $loop $f] re im
         if {$stability} {
             # An ideal probe: the voltage injection alone, with v = T / (1 + T),
-            # and an inverting EA of 30 dB.
+            # and an inverting EA of 30 dB with a pole at 1 kHz, so that only
+            # the lowest frequency reads 30 dB.
             set size [expr {(1.0 + $re) ** 2 + $im ** 2}]
             set v_re [expr {($re * (1.0 + $re) + $im * $im) / $size}]
             set v_im [expr {$im / $size}]
-            puts $chan [format " %.8e  %.8e  %.8e  0  0  0  0  0  0  -3.16227766e+01  0 " $f $v_re $v_im]
+            set x [expr {$f / 1e3}]
+            set ea_re [expr {-31.6227766 / (1.0 + $x * $x)}]
+            set ea_im [expr {31.6227766 * $x / (1.0 + $x * $x)}]
+            puts $chan [format " %.8e  %.8e  %.8e  0  0  0  0  0  0  %.8e  %.8e " \
+                            $f $v_re $v_im $ea_re $ea_im]
         } else {
             puts $chan [format " %.8e  %.8e  %.8e " $f $re $im]
         }
