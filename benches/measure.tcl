@@ -410,9 +410,13 @@ proc measure::margins {freqs re im fmax} {
 proc measure::alive {vout_value ibias_value} {
     variable vout_low
     variable vout_high
-    variable ibias_least
     return [expr {$vout_value >= $vout_low && $vout_value <= $vout_high
-                  && $ibias_value > $ibias_least}]
+                  && [bias_alive $ibias_value]}]
+}
+
+proc measure::bias_alive {ibias_value} {
+    variable ibias_least
+    return [expr {$ibias_value > $ibias_least}]
 }
 
 # ==============================================================================

@@ -11,8 +11,9 @@ namespace eval post {
     variable standby_vout_max 0.9
     variable stability_fmax   1e9
     variable psrr_frequency   1e5
+    variable full_load        10e-3
     variable benches {regulate wake accuracy stability load_step psrr quiescent
-                      bias_start standby}
+                      bias_start standby reenable ceiling}
 }
 
 # ==============================================================================
@@ -89,7 +90,7 @@ proc post::wake {} {
     set table [load wake.txt {v(vout) imon v(en) i(vin_meter)}]
     set times [dict get $table time]
 
-    attempt {t_wake_us vout_v charge_ma} {
+    attempt {t_wake_us vout_v charge_ma inrush_ma} {
         lassign [tail_means $table $settle_window {v(vout) imon v(en)}] vout ibias en
         require_alive $vout $ibias
         set t_en [measure::cross $times [dict get $table v(en)] [expr {0.5 * $en}] rise]
@@ -102,6 +103,33 @@ proc post::wake {} {
         set t_low  [measure::cross $times $output [expr {0.2 * $vout}] rise $t_en]
         set t_high [measure::cross $times $output [expr {0.8 * $vout}] rise $t_en]
         figure charge_ma [expr {1e3 * [measure::mean $times [dict get $table i(vin_meter)] $t_low $t_high]}]
+        figure inrush_ma [expr {1e3 * [measure::extreme $times [dict get $table i(vin_meter)] $t_en [lindex $times end] max]}]
+    }
+}
+
+proc post::reenable {} {
+    variable settle_window
+    set table  [load reenable.txt {v(vout) imon v(en) i(vin_meter)}]
+    set times  [dict get $table time]
+    set vout   [dict get $table v(vout)]
+    set enable [dict get $table v(en)]
+    set end    [lindex $times end]
+
+    # EN's first rise wakes the regulator, its fall starts the low pulse
+    attempt {vout_peak_v dip_mv t_recover_us inrush_ma} {
+        set high   [measure::extreme $times $enable [lindex $times 0] $end max]
+        set t_on   [measure::cross $times $enable [expr {0.5 * $high}] rise]
+        set t_fall [measure::cross $times $enable [expr {0.5 * $high}] fall $t_on]
+        set t_rise [measure::cross $times $enable [expr {0.5 * $high}] rise $t_fall]
+        set start  [expr {$t_fall - $settle_window}]
+        set before [measure::mean $times $vout $start $t_fall]
+        require_alive $before [measure::mean $times [dict get $table imon] $start $t_fall]
+        lassign [tail_means $table $settle_window {v(vout) imon}] final ibias
+        require_alive $final $ibias "the end"
+        figure vout_peak_v  [measure::extreme $times $vout $t_fall $end max]
+        figure dip_mv       [expr {1000.0 * ($before - [measure::extreme $times $vout $t_fall $end min])}]
+        figure t_recover_us [expr {1e6 * [measure::settle $times $vout $final 0.01 $t_rise]}]
+        figure inrush_ma    [expr {1e3 * [measure::extreme $times [dict get $table i(vin_meter)] $t_rise $end max]}]
     }
 }
 
@@ -150,6 +178,33 @@ proc post::load_step {} {
         figure overshoot_mv  [expr {max(0.0, 1000.0 * ($high - $before))}]
     }
 }
+# Pass current at the two forced output levels, each over the last span
+# before the level changes.
+proc post::ceiling {} {
+    variable settle_window
+    variable full_load
+    set table  [load ceiling.txt {v(forced) imon ipass}]
+    set times  [dict get $table time]
+    set forced [dict get $table v(forced)]
+    set end    [lindex $times end]
+
+    attempt {startup_ma ceiling_ma ceiling_margin} {
+        set low    [lindex $forced 0]
+        set high   [lindex $forced end]
+        set t_step [measure::cross $times $forced [expr {0.5 * ($low + $high)}] rise]
+        set ibias  [measure::mean $times [dict get $table imon] [expr {$end - $settle_window}] $end]
+        if {![measure::bias_alive $ibias]} {
+            error [format "bias not alive (ibias %.4g A)" $ibias]
+        }
+        set ipass [dict get $table ipass]
+        set startup [measure::mean $times $ipass [expr {$t_step - $settle_window}] $t_step]
+        set ceiling [measure::mean $times $ipass [expr {$end - $settle_window}] $end]
+        figure startup_ma     [expr {1e3 * $startup}]
+        figure ceiling_ma     [expr {1e3 * $ceiling}]
+        figure ceiling_margin [expr {$ceiling / $full_load}]
+    }
+}
+
 proc post::quiescent {} {
     variable quiescent_window
     set columns {v(vout) imon i(vin_meter)}
