@@ -8,7 +8,7 @@ RANGE  ?= hi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout pex model clean
+.PHONY: sim crossings test layout pex model clean
 
 # ==============================================================================
 # Design
@@ -16,6 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 sim:
 	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(RANGE)
+
+# Crossings and RANGE changes, outside CI; rewrites doc/crossings.rst
+crossings:
+	tclsh scripts/crossings.tcl
 
 layout pex model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
@@ -28,6 +32,7 @@ layout pex model:
 test:
 	tclsh tests/measure_test.tcl
 	tclsh tests/tian_test.tcl
+	tclsh tests/crossings_test.tcl
 	tclsh tests/sim_test.tcl
 	tclsh tests/dead_test.tcl
 	@for config in $(CONFIGS); do \

@@ -12,8 +12,9 @@ namespace eval post {
     variable stability_fmax   1e9
     variable psrr_frequency   1e5
     variable full_load        10e-3
+    variable range_band       1e-3
     variable benches {regulate wake accuracy stability load_step psrr quiescent
-                      bias_start standby reenable ceiling}
+                      bias_start standby reenable ceiling range_change}
 }
 
 # ==============================================================================
@@ -178,6 +179,35 @@ proc post::load_step {} {
         figure overshoot_mv  [expr {max(0.0, 1000.0 * ($high - $before))}]
     }
 }
+# Output around a flip of RANGE. Settling is the last entry into a band of
+# range_band about the final value.
+proc post::range_change {} {
+    variable settle_window
+    variable range_band
+    set table [load range_change.txt {v(vout) imon v(range)}]
+    set times [dict get $table time]
+    set vout  [dict get $table v(vout)]
+    set pin   [dict get $table v(range)]
+    set end   [lindex $times end]
+
+    attempt {excursion_mv shift_mv t_settle_us} {
+        set first  [lindex $pin 0]
+        set last   [lindex $pin end]
+        set way    [expr {$last > $first ? "rise" : "fall"}]
+        set t_flip [measure::cross $times $pin [expr {0.5 * ($first + $last)}] $way]
+        set start  [expr {$t_flip - $settle_window}]
+        set before [measure::mean $times $vout $start $t_flip]
+        require_alive $before [measure::mean $times [dict get $table imon] $start $t_flip]
+        lassign [tail_means $table $settle_window {v(vout) imon}] final ibias
+        require_alive $final $ibias "the end"
+        set high [measure::extreme $times $vout $t_flip $end max]
+        set low  [measure::extreme $times $vout $t_flip $end min]
+        figure excursion_mv [expr {1000.0 * max($high - $before, $before - $low)}]
+        figure shift_mv     [expr {1000.0 * ($final - $before)}]
+        figure t_settle_us  [expr {1e6 * [measure::settle $times $vout $final $range_band $t_flip]}]
+    }
+}
+
 # Pass current at the two forced output levels, each over the last span
 # before the level changes.
 proc post::ceiling {} {

@@ -16,6 +16,8 @@ vrefsrc   refsrc  0      1.2
 rref      refsrc  vref   10k
 
 * enable and range pins, VIN-level sources through 1 kOhm
+* RANGE flips to the other range at range_t, which by default lies past every run.
+.param range_t=1
 ren       ensrc   en     1k
-vrangesrc rangesrc 0     {range*vdd}
+vrangesrc rangesrc 0     pwl(0 {range*vdd} {range_t} {range*vdd} {range_t+10n} {(1-range)*vdd})
 rrange    rangesrc range 1k
