@@ -293,6 +293,14 @@ proc measure::gain_db {freqs re im f} {
     return [at [log_scale $freqs] [decibels $re $im] [expr {log10($f)}]]
 }
 
+# First frequency at which the gain has fallen drop_db below its value at the
+# lowest frequency, interpolated in log frequency.
+proc measure::corner_frequency {freqs re im drop_db} {
+    set gains [decibels $re $im]
+    set level [expr {[lindex $gains 0] - $drop_db}]
+    return [expr {10.0 ** [cross [log_scale $freqs] $gains $level fall]}]
+}
+
 proc measure::unwrap {re im} {
     set degree [expr {180.0 / acos(-1.0)}]
     set result {}

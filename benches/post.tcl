@@ -14,7 +14,8 @@ namespace eval post {
     variable full_load        10e-3
     variable range_band       1e-3
     variable benches {regulate wake accuracy stability load_step psrr quiescent
-                      bias_start standby reenable ceiling range_change}
+                      bias_start standby reenable ceiling range_change
+                      core_ac}
 }
 
 # ==============================================================================
@@ -304,6 +305,30 @@ proc post::stability {} {
         figure pm_deg     [dict get $loop pm_deg]
         figure gm_db      [dict get $loop gm_db]
         figure f_unity_hz [dict get $loop f_unity]
+    }
+}
+
+# The core alone: EA output point, DC gain and first pole into the driver gate.
+proc post::core_ac {} {
+    set table [load core_ac.txt {gain_re gain_im}]
+    set op    [values core_ac.op {eaout ibias}]
+    set freqs [dict get $table frequency]
+    set re    [dict get $table gain_re]
+    set im    [dict get $table gain_im]
+
+    if {![attempt {eaout_op_v ea_gain_db ea_pole_mhz} {
+        if {![measure::bias_alive [dict get $op ibias]]} {
+            error [format "bias not alive (ibias %.4g A)" [dict get $op ibias]]
+        }
+    }]} {
+        return
+    }
+    figure eaout_op_v [dict get $op eaout]
+    attempt ea_gain_db {
+        figure ea_gain_db [measure::gain_db $freqs $re $im [lindex $freqs 0]]
+    }
+    attempt ea_pole_mhz {
+        figure ea_pole_mhz [expr {1e-6 * [measure::corner_frequency $freqs $re $im 3.0]}]
     }
 }
 
