@@ -8,7 +8,11 @@ RANGE  ?= hi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test layout pex model clean
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: sim test layout layout-png pex model clean
 
 # ==============================================================================
 # Design
@@ -17,7 +21,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	tclsh scripts/sim.tcl $(CORNER) $(TEMP) $(RANGE)
 
-layout pex model:
+# Magic writes every generated cell beside the GDS, so the folder starts empty.
+layout:
+	rm -rf build/gds
+	mkdir -p build
+	$(MAGIC) layout/fusrail_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s build/gds/fusrail_core.gds || { tail -20 build/layout.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
+pex: layout
+	signoff extract signoff/fusrail_core.toml fusrail_core
+
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -25,7 +42,7 @@ layout pex model:
 # Verification
 # ==============================================================================
 
-test:
+test: layout
 	tclsh tests/measure_test.tcl
 	tclsh tests/tian_test.tcl
 	tclsh tests/sim_test.tcl

@@ -1,0 +1,519 @@
+# ------------------------------------------------------------------------------
+# fusrail_core.tcl  Magic layout of the bias and EA core
+# ------------------------------------------------------------------------------
+
+# ==============================================================================
+# Devices
+# ==============================================================================
+
+# MOS rows hold the total W and L in um, the fingers of one drawn unit and the
+# number of units, then drain, gate and source. W is split evenly over the
+# units and fingers. Resistors hold w, l and snake segments, then both ends.
+# The MIM cap holds w and l, then top and bottom plate. Names and nets are the
+# schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT.
+
+array set device {
+    xenp      {p   1     0.5   1   1   ENB    EN     VIN}
+    xenn      {n   0.5   0.5   1   1   ENB    EN     VSS}
+    xn1       {n   2     2     1   1   NBIAS  NBIAS  VSS}
+    xn2a      {n   2     2     1   1   PBIAS  NBIAS  RS}
+    xn2b      {n   2     2     1   1   PBIAS  NBIAS  RS}
+    xn2c      {n   2     2     1   1   PBIAS  NBIAS  RS}
+    xn2d      {n   2     2     1   1   PBIAS  NBIAS  RS}
+    xrs       {r   0.69  150   8   -   RS     VSS}
+    xp1       {p   4     2     1   2   PBIAS  PBIAS  VIN}
+    xp2       {p   4     2     1   2   NBIAS  PBIAS  VIN}
+    xncsrc    {p   2     2     1   1   NCAS   PBIAS  VIN}
+    xnctop    {n   1     1     1   1   NCAS   NCAS   NCS}
+    xncbot    {n   1     8     1   1   NCS    NCAS   VSS}
+    xpcsnk    {n   1     2     1   1   PCAS   NBIAS  VSS}
+    xpctop    {p   2     1     1   1   PCAS   PCAS   PCS}
+    xpcbot    {p   2     8     1   1   PCS    PCAS   VIN}
+    xrdly     {r   0.35  460   24  -   EN     DLY}
+    xcdly     {c   22    22    -   -   DLY    VSS}
+    xdlyclr   {n   2     0.5   1   1   DLY    ENB    VSS}
+    xdlyp     {p   1     0.5   1   1   DLYB   DLY    VIN}
+    xdlyn     {n   0.5   0.5   1   1   DLYB   DLY    VSS}
+    xkick1    {n   1     0.5   1   1   PBIAS  EN     KICKS}
+    xkick2    {n   0.5   4     1   1   KICKS  DLYB   VSS}
+    xinjsns   {n   4     2     1   1   SNS    NBIAS  VSS}
+    xinjpu    {p   0.42  20    1   1   SNS    ENB    VIN}
+    xinjoff   {n   0.5   0.5   1   1   SNS    ENB    VSS}
+    xinj      {n   0.5   4     1   1   PBIAS  SNS    VSS}
+    xoffn     {n   1     0.5   1   1   NBIAS  ENB    VSS}
+    xoffnc    {n   1     0.5   1   1   NCAS   ENB    VSS}
+    xoffp     {p   2     0.5   1   1   PBIAS  EN     VIN}
+    xoffpc    {p   2     0.5   1   1   PCAS   EN     VIN}
+
+    xrinvp    {p   1     0.5   1   1   RANGEB RANGE  VIN}
+    xrinvn    {n   0.5   0.5   1   1   RANGEB RANGE  VSS}
+    xtail0    {n   6     2     1   1   TAIL   NBIAS  VSS}
+    xtail1    {n   54    2     6   1   TAIL   NBIAS  TAILS}
+    xtailsw   {n   10    0.5   2   1   TAILS  RANGE  VSS}
+    xinp1     {n   100   1     10  1   FOLDA  VREF   TAIL}
+    xinp2     {n   100   1     10  1   FOLDA  VREF   TAIL}
+    xinn1     {n   100   1     10  1   FOLDB  FB     TAIL}
+    xinn2     {n   100   1     10  1   FOLDB  FB     TAIL}
+    xfolda0   {p   24    2     1   2   FOLDA  PBIAS  VIN}
+    xfolda1   {p   216   2     3   6   FOLDA  PBIAS  FOLDAS}
+    xfoldasw  {p   20    0.5   4   1   FOLDAS RANGEB VIN}
+    xfoldb0   {p   24    2     1   2   FOLDB  PBIAS  VIN}
+    xfoldb1   {p   216   2     3   6   FOLDB  PBIAS  FOLDBS}
+    xfoldbsw  {p   20    0.5   4   1   FOLDBS RANGEB VIN}
+    xcasa     {p   100   1     5   2   MIRIN  PCAS   FOLDA}
+    xcasb     {p   100   1     5   2   EAOUT  PCAS   FOLDB}
+    xmca      {n   50    1     5   2   MIRIN  NCAS   MIRA}
+    xmcb      {n   50    1     5   2   EAOUT  NCAS   MIRB}
+    xmba      {n   50    2     5   2   MIRA   MIRIN  VSS}
+    xmbb      {n   50    2     5   2   MIRB   MIRIN  VSS}
+    xrgain0   {r   0.35  77    4   -   EAOUT  RMID}
+    xrgain1   {r   0.35  41    2   -   RMID   VREP}
+    xrgainsw  {n   2     0.5   1   1   RMID   RANGE  VREP}
+    xrep      {n   0.48  0.5   1   1   VREP   VREP   VSS}
+    xrepsrc0a {p   4     2     1   1   VREP   PBIAS  REPA}
+    xrepsrc0b {p   4     2     1   1   REPA   PBIAS  REPB}
+    xrepsrc0c {p   4     2     1   1   REPB   PBIAS  REPC}
+    xrepsrc0d {p   4     2     1   1   REPC   PBIAS  REPD}
+    xrepsrc0e {p   4     2     1   1   REPD   PBIAS  VIN}
+    xrepsrc1  {p   9.4   2     2   1   VREP   PBIAS  REPS}
+    xrepsw    {p   2     0.5   1   1   REPS   RANGEB VIN}
+    xclamp    {n   1     0.5   1   1   EAOUT  ENB    VSS}
+
+    dquad     {n   20    1     2   1   VSS    VSS    VSS}
+    dbeta     {n   2     2     1   1   VSS    VSS    VSS}
+    dmirror   {n   5     1     1   1   VSS    VSS    VSS}
+    dbase     {n   5     2     1   1   VSS    VSS    VSS}
+    dpmirror  {p   2     2     1   1   VIN    VIN    VIN}
+    dfold     {p   12    2     1   1   VIN    VIN    VIN}
+    dcascode  {p   10    1     1   1   VIN    VIN    VIN}
+}
+
+# ==============================================================================
+# Rules and pitches
+# ==============================================================================
+
+# The generator's MOS rules: gate to diffusion contact centre and gate to poly
+# contact centre, which is larger on the PMOS.
+set gate_to_contact 0.145
+set gate_to_poly    {n 0.275 p 0.32}
+
+set ring_gap      1.5
+set group_gap     0.34
+set group_margin  0.6
+set track_pitch   0.8
+set track_width   0.4
+set trunk_pitch   0.8
+set trunk_width   0.4
+set stub_width    0.28
+
+# ==============================================================================
+# Drawing helpers
+# ==============================================================================
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc via {layer x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $layer]
+    set x [grid $x]
+    set y [grid $y]
+    box values [expr {$x - $half}]um [expr {$y - $half}]um \
+        [expr {$x + $half}]um [expr {$y + $half}]um
+    sky130::${layer}_draw
+}
+
+# The kit's magic::gencell names a cell after a 30-bit hash of its parameters
+# and draws into an existing cell of that name. Two of this core's devices
+# collide, so cells are named here, one for each distinct parameter set.
+proc generate {type instance params x y flip} {
+    set params [dict merge [sky130::${type}_defaults] $params]
+    catch {set params [sky130::${type}_check $params]}
+    set key "$type $params"
+    if {![dict exists $::cells $key]} {
+        set cell ${type}_[dict size $::cells]
+        dict set ::cells $key $cell
+        cellname create $cell
+        magic::pushstack $cell
+        sky130::${type}_draw $params
+        property library sky130
+        property gencell $type
+        property parameters $params
+        magic::popstack
+    }
+    set orientation [expr {$flip ? "v" : "0"}]
+    set placed [getcell [dict get $::cells $key] $orientation \
+        child 0 0 parent [grid $x]um [grid $y]um]
+    select cell $placed
+    identify $instance
+    select clear
+}
+
+proc pin {channel net x y layer} {
+    lappend ::pins [list $channel $net $x $y $layer]
+}
+
+proc body {kind} {
+    return [expr {$kind eq "p" ? "VIN" : "VSS"}]
+}
+
+# Unit geometry of a MOS entry: kind, finger width, length, fingers, core size
+# and the diffusion centre below the origin.
+proc unit {name} {
+    lassign $::device($name) kind total length fingers units
+    set width [expr {$total / double($fingers * $units)}]
+    set pitch [expr {$length + 2 * $::gate_to_contact}]
+    set gtp [dict get $::gate_to_poly $kind]
+    set corex [expr {$fingers * $pitch + 0.29}]
+    set corey [expr {$width + $gtp + 0.295}]
+    set diffy [expr {-($gtp + 0.035) / 2.0}]
+    return [list $kind $width $length $fingers $pitch $corex $corey $diffy $gtp]
+}
+
+# ==============================================================================
+# Devices and their pins
+# ==============================================================================
+
+# One MOS unit centred on x y. Sources and drains alternate over the contacts,
+# and every contact gets its own stub to the channel. A unit with its own ring
+# takes its gate out past the ring's left side, a grouped unit takes it from
+# its middle finger.
+proc mos {name x y channel flip guard} {
+    lassign [unit $name] kind width length fingers pitch corex corey diffy gtp
+    lassign [lrange $::device($name) 5 7] drain gate source
+    set cell ${name}_[incr ::count($name)]
+    generate sky130_fd_pr__${kind}fet_g5v0d10v5 $cell \
+        [list w [grid $width] l $length nf $fingers guard $guard topc 1 botc 0] $x $y $flip
+    set sign [expr {$flip ? -1 : 1}]
+
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set net [expr {$i % 2 ? $drain : $source}]
+        set cx [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+        set cy [expr {$y + $sign * ($diffy + $width / 2.0 - 0.18)}]
+        pin $channel $net $cx $cy m1
+    }
+
+    set gy [expr {$y + $sign * ($diffy + $width / 2.0 + $gtp)}]
+    set first [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
+    set last  [expr {$x + ($fingers / 2.0 - 0.5) * $pitch}]
+    if {$guard} {
+        set ringx [expr {($corex + 1.05) / 2.0}]
+        set ringy [expr {($corey + 1.05) / 2.0}]
+        set gx [expr {$x - $ringx - 0.5}]
+        rect m1 $gx [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
+        pin $channel $gate $gx $gy m1
+        pin $channel [body $kind] [expr {$x - $ringx}] [expr {$y + $sign * $ringy}] li
+        set ::extent($cell) [list [expr {$x - $ringx - 0.145}] [expr {$y - $ringy - 0.145}] \
+                                 [expr {$x + $ringx + 0.145}] [expr {$y + $ringy + 0.145}]]
+    } else {
+        if {$fingers > 1} {
+            rect m1 $first [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
+        }
+        set middle [expr {$first + (($fingers - 1) / 2) * $pitch}]
+        pin $channel $gate $middle $gy m1
+        set ::extent($cell) [list [expr {$x - $corex / 2.0}] [expr {$y - $corey / 2.0}] \
+                                 [expr {$x + $corex / 2.0}] [expr {$y + $corey / 2.0}]]
+    }
+    return $cell
+}
+
+# A snake resistor with its ring's lower left corner on x y, ends on top. The
+# narrow variant keeps its contacts inside the drawn length, so Magic extracts
+# it 4.16 um short, and every bend adds 0.13 um (0.03 um on the wide one). The
+# drawn length is set so that the extracted one is the schematic's.
+proc resistor {name x y channel} {
+    lassign $::device($name) kind width length segments - end1 end2
+    set variant [string map {. p} [format %.2f $width]]
+    lassign [dict get {0p35 {-2.16 -4.16 0.13} 0p69 {0.52 0 0.03}} $variant] \
+        clearance short bend
+    set heads [expr {max(0.0, $clearance + 2.16)}]
+    set piece [grid [expr {($length - $short - ($segments - 1) * $bend) / $segments}]]
+    set ringx [expr {($segments * $width + ($segments - 1) * 0.48 + 1.25) / 2.0}]
+    set ringy [expr {($piece + $heads + 1.25) / 2.0}]
+    set cx [expr {$x + $ringx + 0.145}]
+    set cy [expr {$y + $ringy + 0.145}]
+    set cell ${name}_1
+    generate sky130_fd_pr__res_high_po_$variant $cell \
+        [list w $width l $piece nx $segments snake 1 hv_guard 1] $cx $cy 1
+
+    set step [expr {$width + 0.48}]
+    set ends [expr {($segments - 1) / 2.0 * $step}]
+    set top [expr {$cy + $piece / 2.0 + $clearance + 1.08 - $heads / 2.0}]
+    pin $channel $end1 [expr {$cx - $ends}] $top li
+    pin $channel $end2 [expr {$cx + $ends}] $top li
+    pin $channel VSS [expr {$cx - $ringx}] [expr {$cy + $ringy}] li
+    return [expr {$cx + $ringx + 0.145}]
+}
+
+# MIM cap with its bottom plate's lower left corner on x y, both plates
+# reached on metal4 from above
+proc capacitor {name x y channel} {
+    lassign $::device($name) kind width length - - top bottom
+    set cx [expr {$x + $width / 2.0 + 0.93}]
+    set cy [expr {$y + $length / 2.0 + 0.2}]
+    set cell ${name}_1
+    generate sky130_fd_pr__cap_mim_m3_1 $cell [list w $width l $length] $cx $cy 0
+    pin $channel $top [expr {$cx - 0.73}] [expr {$cy + $length / 2.0 - 0.4}] m4
+    pin $channel $bottom [expr {$cx + $width / 2.0 + 0.67}] [expr {$cy + $length / 2.0}] m4
+    return [expr {$cx + $width / 2.0 + 0.93}]
+}
+
+# ==============================================================================
+# Rows, groups and rings
+# ==============================================================================
+
+# Single devices with their own rings, left to right from x with their ring
+# bottoms on y. Neighbouring PMOS share one n-well so that no two wells sit
+# closer than the 2 um that nwell.8 asks. The well is drawn well past the
+# devices' own, since wells that share an edge across the hierarchy come out
+# of Magic's GDS writer with slivers.
+proc row {x y channel names} {
+    set wells {}
+    set run {}
+    foreach name $names {
+        lassign [unit $name] kind width length fingers pitch corex corey
+        set outerx [expr {$corex + 1.05 + 0.29}]
+        set outery [expr {$corey + 1.05 + 0.29}]
+        set cell [mos $name [expr {$x + $outerx / 2.0}] [expr {$y + $outery / 2.0}] $channel 0 1]
+        if {$kind eq "p"} {
+            lappend run $cell
+        } elseif {[llength $run]} {
+            lappend wells $run
+            set run {}
+        }
+        set x [expr {$x + $outerx + $::ring_gap}]
+    }
+    if {[llength $run]} {
+        lappend wells $run
+    }
+    foreach run $wells {
+        lassign [bounds $run] x1 y1 x2 y2
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    }
+    return [expr {$x - $::ring_gap}]
+}
+
+# Units of one finger width side by side, centred on y, with no ring of their
+# own. x is the left edge of the shared ring drawn round them later.
+proc group {x y channel flip names} {
+    set cells {}
+    set x [expr {$x + $::group_margin + 0.085}]
+    foreach name $names {
+        set corex [lindex [unit $name] 5]
+        lappend cells [mos $name [expr {$x + $corex / 2.0}] $y $channel $flip 0]
+        set x [expr {$x + $corex + $::group_gap}]
+    }
+    return $cells
+}
+
+proc bounds {cells} {
+    set x1 1e9
+    set y1 1e9
+    set x2 -1e9
+    set y2 -1e9
+    foreach cell $cells {
+        lassign $::extent($cell) a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Shared ring round grouped units, tied at its top left corner
+proc ring {kind channel cells} {
+    lassign [bounds $cells] x1 y1 x2 y2
+    set m $::group_margin
+    set x1 [expr {$x1 - $m}]
+    set y1 [expr {$y1 - $m}]
+    set x2 [expr {$x2 + $m}]
+    set y2 [expr {$y2 + $m}]
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    if {$kind eq "p"} {
+        sky130::mvnwell_draw
+    } else {
+        sky130::mvsubconn_guard_draw
+    }
+    pin $channel [body $kind] $x1 $y2 li
+    return [expr {$x2 + 0.085}]
+}
+
+# ==============================================================================
+# Channels
+# ==============================================================================
+
+# Every pin runs on metal2 straight to its net's metal3 track in the channel
+# of its row. Nets that leave a channel run on metal4 trunks at the left,
+# which also carry the port labels.
+proc route {} {
+    foreach {channel y0 direction nets} $::channels {
+        set index 0
+        foreach net $nets {
+            set track($channel,$net) [expr {$y0 + $direction * $index * $::track_pitch}]
+            incr index
+        }
+        set facing($channel) [list $y0 $direction]
+    }
+
+    foreach item $::pins {
+        lassign $item channel net x y layer
+        if {![info exists track($channel,$net)]} {
+            error "channel $channel has no track for $net"
+        }
+        lassign $facing($channel) y0 direction
+        if {($y0 - $y) * $direction < 0.5} {
+            error "pin of $net at $x $y is not clear of channel $channel"
+        }
+        set ty $track($channel,$net)
+        lappend span($channel,$net) $x
+        if {$layer eq "m4"} {
+            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
+            via via3 $x $ty
+            continue
+        }
+        set half [expr {$::stub_width / 2.0}]
+        rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+        if {$layer eq "li"} {
+            rect li [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+            via mcon $x $y
+        }
+        via via1 $x $y
+        via via2 $x $ty
+    }
+
+    foreach key [array names span] {
+        lassign [split $key ,] channel net
+        set xs $span($key)
+        if {[dict exists $::trunks $net]} {
+            lappend xs [dict get $::trunks $net]
+            lappend reach($net) $track($key)
+        } elseif {[info exists seen($net)]} {
+            error "$net is in channels $seen($net) and $channel but has no trunk"
+        }
+        set seen($net) $channel
+        set ty $track($key)
+        set half [expr {$::track_width / 2.0}]
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$ty - $half}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$ty + $half}]
+    }
+
+    dict for {net x} $::trunks {
+        set ys $reach($net)
+        set half [expr {$::trunk_width / 2.0}]
+        set top [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
+        rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] [expr {$x + $half}] $top
+        foreach y $ys {
+            via via3 $x $y
+        }
+        if {$net in $::ports} {
+            box values [grid [expr {$x - $half}]]um [grid [expr {$top - 0.8}]]um \
+                [grid [expr {$x + $half}]]um [grid $top]um
+            label $net c m4
+            port make
+        }
+    }
+}
+
+# ==============================================================================
+# Placement
+# ==============================================================================
+
+set ports {VIN VSS EN RANGE VREF FB EAOUT NBIAS}
+set root [pwd]
+set pins {}
+set cells {}
+
+load fusrail_core
+units internal
+snap internal
+
+# input cross-quad, lower line facing down
+set quad [group 23.0 13.0 c0 1 {dquad xinp1 xinn1 dquad}]
+lappend quad {*}[group 23.0 24.0 c1 0 {dquad xinn2 xinp2 dquad}]
+set x [ring n c1 $quad]
+row [expr {$x + $ring_gap}] 7.0 c1 {xtail1 xtail0 xtailsw}
+
+# NMOS mirror
+set x [ring n c2 [group 23.0 42.47 c2 0 {dmirror xmca xmcb xmcb xmca dmirror}]]
+set x [ring n c2 [group [expr {$x + $ring_gap}] 42.47 c2 0 {dbase xmba xmbb xmbb xmba dbase}]]
+row [expr {$x + $ring_gap}] 39.0 c2 {xrgainsw xrep xclamp xrinvn}
+
+# fold sources
+ring p c3 [group 23.0 64.0 c3 0 {
+    dfold xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
+    xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 dfold
+}]
+
+# PMOS cascodes, switches and replica source
+# A PMOS row keeps 3 um from a grouped ring, so that the two wells stay 2 um apart.
+set x [ring p c4 [group 23.0 84.5 c4 0 {dcascode xcasa xcasb xcasb xcasa dcascode}]]
+row [expr {$x + 3.0}] 78.5 c4 {
+    xfoldasw xfoldbsw xrepsrc0a xrepsrc0b xrepsrc0c xrepsrc0d xrepsrc0e
+    xrepsrc1 xrepsw xrinvp
+}
+
+# beta multiplier and bias NMOS
+set x [ring n c5 [group 23.0 108.77 c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}]]
+row [expr {$x + $ring_gap}] 106.8 c5 {
+    xinjsns xnctop xncbot xpcsnk xenn xdlyclr xdlyn xkick1 xkick2 xinjoff
+    xinj xoffn xoffnc
+}
+
+# bias PMOS
+set x [ring p c6 [group 23.0 127.6 c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}]]
+row [expr {$x + 3.0}] 125.6 c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
+
+# resistors and delay cap
+set x [resistor xrs 23.0 142.0 c7]
+set x [resistor xrdly [expr {$x + $ring_gap}] 142.0 c7]
+set x [resistor xrgain0 [expr {$x + $ring_gap}] 142.0 c7]
+set x [resistor xrgain1 [expr {$x + $ring_gap}] 142.0 c7]
+capacitor xcdly [expr {$x + 2.0}] 142.0 c7
+
+# ==============================================================================
+# Wiring
+# ==============================================================================
+
+set channels {
+    c0   6.0  -1 {VSS FOLDA VREF TAIL FOLDB FB}
+    c1  31.0   1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE}
+    c2  47.0   1 {VSS MIRIN EAOUT MIRA MIRB NCAS RMID RANGE VREP ENB RANGEB}
+    c3  72.5   1 {VIN FOLDA FOLDB PBIAS FOLDAS FOLDBS}
+    c4  92.0   1 {VIN MIRIN PCAS FOLDA EAOUT FOLDB FOLDAS FOLDBS RANGEB VREP PBIAS REPA REPB REPC REPD REPS RANGE}
+    c5 114.0   1 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}
+    c6 132.0   1 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}
+    c7 167.5   1 {VSS RS EN DLY EAOUT RMID VREP}
+}
+
+set trunks {}
+set x 1.0
+foreach net {
+    VSS VIN EN RANGE VREF FB EAOUT NBIAS PBIAS NCAS PCAS ENB RANGEB TAIL
+    FOLDA FOLDB MIRIN FOLDAS FOLDBS RS DLY DLYB SNS RMID VREP
+} {
+    dict set trunks $net $x
+    set x [expr {$x + $trunk_pitch}]
+}
+
+route
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+select top cell
+file mkdir $root/build/gds
+cd $root/build/gds
+writeall force
+gds write fusrail_core.gds
+quit -noprompt
