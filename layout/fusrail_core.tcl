@@ -241,7 +241,7 @@ proc resistor {name x y channel} {
     set ringy [expr {($piece + $heads + 1.25) / 2.0}]
     set cx [expr {$x + $ringx + 0.145}]
     set cy [expr {$y + $ringy + 0.145}]
-    set cell ${name}_1
+    set cell ${name}_[incr ::count($name)]
     generate sky130_fd_pr__res_high_po_$variant $cell \
         [list w $width l $piece nx $segments snake 1 hv_guard 1] $cx $cy 1
 
@@ -260,7 +260,7 @@ proc capacitor {name x y channel} {
     lassign $::device($name) kind width length - - top bottom
     set cx [expr {$x + $width / 2.0 + 0.93}]
     set cy [expr {$y + $length / 2.0 + 0.2}]
-    set cell ${name}_1
+    set cell ${name}_[incr ::count($name)]
     generate sky130_fd_pr__cap_mim_m3_1 $cell [list w $width l $length] $cx $cy 0
     pin $channel $top [expr {$cx - 0.73}] [expr {$cy + $length / 2.0 - 0.4}] m4
     pin $channel $bottom [expr {$cx + $width / 2.0 + 0.67}] [expr {$cy + $length / 2.0}] m4
@@ -408,6 +408,10 @@ proc route {} {
     }
 
     dict for {net x} $::trunks {
+        if {![info exists reach($net)]} {
+            puts "no pin on $net, so no trunk"
+            continue
+        }
         set ys $reach($net)
         set half [expr {$::trunk_width / 2.0}]
         set top [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
@@ -483,6 +487,15 @@ capacitor xcdly [expr {$x + 2.0}] 142.0 c7
 # ==============================================================================
 # Wiring
 # ==============================================================================
+
+# each device drawn as often as its units
+foreach name [array names device] {
+    lassign $device($name) kind - - - units
+    set wanted [expr {$kind in {n p} ? $units : 1}]
+    if {[string match x* $name] && [lindex [array get count $name] 1] != $wanted} {
+        error "$name is drawn [lindex [array get count $name] 1] times, not $wanted"
+    }
+}
 
 set channels {
     c0   6.0  -1 {VSS FOLDA VREF TAIL FOLDB FB}
