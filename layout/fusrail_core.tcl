@@ -67,7 +67,7 @@ array set device {
     xmba      {n   50    2     5   2   MIRA   MIRIN  VSS}
     xmbb      {n   50    2     5   2   MIRB   MIRIN  VSS}
     xrgain0   {r   0.35  77    4   -   EAOUT  RMID}
-    xrgain1   {r   0.35  41    2   -   RMID   VREP}
+    xrgain1   {r   0.35  41    4   -   RMID   VREP}
     xrgainsw  {n   2     0.5   1   1   RMID   RANGE  VREP}
     xrep      {n   0.48  0.5   1   1   VREP   VREP   VSS}
     xrepsrc0a {p   4     2     1   1   VREP   PBIAS  REPA}
@@ -100,6 +100,7 @@ set gate_to_poly    {n 0.275 p 0.32}
 set ring_gap      1.5
 set group_gap     0.34
 set group_margin  0.6
+set line_gap      0.45
 set track_pitch   0.8
 set track_width   0.4
 set trunk_pitch   0.8
@@ -302,15 +303,26 @@ proc row {x y channel names} {
     return [expr {$x - $::ring_gap}]
 }
 
-# Units of one finger width side by side, centred on y, with no ring of their
-# own. x is the left edge of the shared ring drawn round them later.
-proc group {x y channel flip names} {
+# Lines of units side by side, stacked upwards from y, the lower edge of the
+# shared ring that is drawn round them later. Each line is a channel, a flip
+# flag and its units. Units keep no ring of their own.
+proc group {x y lines} {
     set cells {}
-    set x [expr {$x + $::group_margin + 0.085}]
-    foreach name $names {
-        set corex [lindex [unit $name] 5]
-        lappend cells [mos $name [expr {$x + $corex / 2.0}] $y $channel $flip 0]
-        set x [expr {$x + $corex + $::group_gap}]
+    set y [expr {$y + $::group_margin + 0.085}]
+    foreach line $lines {
+        lassign $line channel flip names
+        set left [expr {$x + $::group_margin + 0.085}]
+        set height 0
+        foreach name $names {
+            set height [expr {max($height, [lindex [unit $name] 6])}]
+        }
+        foreach name $names {
+            set corex [lindex [unit $name] 5]
+            lappend cells [mos $name [expr {$left + $corex / 2.0}] [expr {$y + $height / 2.0}] \
+                               $channel $flip 0]
+            set left [expr {$left + $corex + $::group_gap}]
+        }
+        set y [expr {$y + $height + $::line_gap}]
     }
     return $cells
 }
@@ -441,47 +453,48 @@ load fusrail_core
 units internal
 snap internal
 
-# input cross-quad, lower line facing down
-set quad [group 23.0 13.0 c0 1 {dquad xinp1 xinn1 dquad}]
-lappend quad {*}[group 23.0 24.0 c1 0 {dquad xinn2 xinp2 dquad}]
-set x [ring n c1 $quad]
+# input cross-quad, lower line facing down, and the EA's gain resistors
+set x [ring n c1 [group 23.0 7.0 {
+    {c0 1 {dquad xinp1 xinn1 dquad}}
+    {c1 0 {dquad xinn2 xinp2 dquad}}
+}]]
+set x [resistor xrgain0 [expr {$x + $ring_gap}] 7.0 c1]
+set x [resistor xrgain1 [expr {$x + $ring_gap}] 7.0 c1]
 row [expr {$x + $ring_gap}] 7.0 c1 {xtail1 xtail0 xtailsw}
 
 # NMOS mirror
-set x [ring n c2 [group 23.0 42.47 c2 0 {dmirror xmca xmcb xmcb xmca dmirror}]]
-set x [ring n c2 [group [expr {$x + $ring_gap}] 42.47 c2 0 {dbase xmba xmbb xmbb xmba dbase}]]
-row [expr {$x + $ring_gap}] 39.0 c2 {xrgainsw xrep xclamp xrinvn}
+set x [ring n c2 [group 23.0 39.0 {{c2 0 {dmirror xmca xmcb xmcb xmca dmirror}}}]]
+set x [row [expr {$x + $ring_gap}] 39.0 c2 {xclamp xrgainsw xrep xrinvn}]
+ring n c2 [group [expr {$x + $ring_gap}] 39.0 {{c2 0 {dbase xmba xmbb xmbb xmba dbase}}}]
 
 # fold sources
-ring p c3 [group 23.0 64.0 c3 0 {
+ring p c3 [group 23.0 57.0 {{c3 0 {
     dfold xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
     xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 dfold
-}]
+}}}]
 
 # PMOS cascodes, switches and replica source
 # A PMOS row keeps 3 um from a grouped ring, so that the two wells stay 2 um apart.
-set x [ring p c4 [group 23.0 84.5 c4 0 {dcascode xcasa xcasb xcasb xcasa dcascode}]]
+set x [ring p c4 [group 23.0 78.5 {{c4 0 {dcascode xcasa xcasb xcasb xcasa dcascode}}}]]
 row [expr {$x + 3.0}] 78.5 c4 {
     xfoldasw xfoldbsw xrepsrc0a xrepsrc0b xrepsrc0c xrepsrc0d xrepsrc0e
     xrepsrc1 xrepsw xrinvp
 }
 
 # beta multiplier and bias NMOS
-set x [ring n c5 [group 23.0 108.77 c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}]]
+set x [ring n c5 [group 23.0 106.8 {{c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}}}]]
 row [expr {$x + $ring_gap}] 106.8 c5 {
     xinjsns xnctop xncbot xpcsnk xenn xdlyclr xdlyn xkick1 xkick2 xinjoff
     xinj xoffn xoffnc
 }
 
 # bias PMOS
-set x [ring p c6 [group 23.0 127.6 c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}]]
+set x [ring p c6 [group 23.0 125.6 {{c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}}}]]
 row [expr {$x + 3.0}] 125.6 c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
 
-# resistors and delay cap
+# bias resistor and start-up delay
 set x [resistor xrs 23.0 142.0 c7]
 set x [resistor xrdly [expr {$x + $ring_gap}] 142.0 c7]
-set x [resistor xrgain0 [expr {$x + $ring_gap}] 142.0 c7]
-set x [resistor xrgain1 [expr {$x + $ring_gap}] 142.0 c7]
 capacitor xcdly [expr {$x + 2.0}] 142.0 c7
 
 # ==============================================================================
@@ -499,13 +512,13 @@ foreach name [array names device] {
 
 set channels {
     c0   6.0  -1 {VSS FOLDA VREF TAIL FOLDB FB}
-    c1  31.0   1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE}
+    c1  31.0   1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE EAOUT RMID VREP}
     c2  47.0   1 {VSS MIRIN EAOUT MIRA MIRB NCAS RMID RANGE VREP ENB RANGEB}
     c3  72.5   1 {VIN FOLDA FOLDB PBIAS FOLDAS FOLDBS}
     c4  92.0   1 {VIN MIRIN PCAS FOLDA EAOUT FOLDB FOLDAS FOLDBS RANGEB VREP PBIAS REPA REPB REPC REPD REPS RANGE}
     c5 114.0   1 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}
     c6 132.0   1 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}
-    c7 167.5   1 {VSS RS EN DLY EAOUT RMID VREP}
+    c7 167.5   1 {VSS RS EN DLY}
 }
 
 set trunks {}
@@ -517,6 +530,9 @@ foreach net {
     dict set trunks $net $x
     set x [expr {$x + $trunk_pitch}]
 }
+
+# EAOUT runs up beside the cross-quad, close to all its pins
+dict set trunks EAOUT 58.0
 
 route
 
