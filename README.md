@@ -32,7 +32,7 @@ The pins are listed in the table below.
 
 ## 2. Results at the typical corner
 
-The table gives the worst figure of each row at tt (2.5 V, 27 C, or the row's own input), from the schematic with estimated wire loads, in the CI run of `signoff run signoff/fusrail.toml`. The core is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+The table gives the worst figure of each row at tt (2.5 V, 27 C, or the row's own input), from the schematic with estimated wire loads, in the CI run of `signoff run signoff/fusrail.toml`. The core is drawn, but the regulator's rows still simulate its schematic, so no figure in this table comes from an extracted layout, and the model is not built yet.
 
 | Row | Limit | Worst at tt | Source |
 |-----|-------|-------------|--------|
@@ -56,24 +56,27 @@ The rows at ss_cold and ff_hot, and the rows not yet met, are in build/signoff/f
 
 ## 3. Set-up and test
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, Tcl, GNU make and patch, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the locked limits in `signoff/fusrail.limits.toml`, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in the open items.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Tcl, GNU make, patch and Magic, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the locked limits in `signoff/fusrail.limits.toml`, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in the open items.
 
 ```
 .ci/run       # installs missing packages, prints signoff/pending, runs make test
 make test     # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim CORNER=tt TEMP=27 RANGE=hi` runs the wake-up and regulation transient at one corner (tt, ss or ff), temperature (0 to 85 C) and range (hi or lo) and prints its figures. `make layout`, `make pex` and `make model` belong to parts not built yet and stop with a message.
+`make sim CORNER=tt TEMP=27 RANGE=hi` runs the wake-up and regulation transient at one corner (tt, ss or ff), temperature (0 to 85 C) and range (hi or lo) and prints its figures. `make layout` draws the core with Magic from the kit's device generators and writes build/gds/fusrail_core.gds, and `make pex` extracts it into build/extracted/fusrail_core.spice. `make layout-png` redraws the picture of the layout in doc/plots. `make model` belongs to a part not built yet and stops with a message.
+
+The drawn core has its own configuration, `signoff/fusrail_core.toml`, which checks DRC in both of the kit's decks, LVS against cells/fusrail_core.spice with its two children, and one row on the extracted core alone (the NBIAS unit current, at least 0.5 uA at every corner).
 
 ## 4. Files
 
 The project is laid out by view, as the table shows.
 
-| Path        | Contents                                                        |
-|-------------|-----------------------------------------------------------------|
-| cells/      | one SPICE subcircuit a file, the core and the top level         |
-| benches/    | ngspice testbenches, the shared board fixture, the Tcl measures |
-| signoff/    | sign-off configuration, locked limits, open items               |
-| tests/      | project tests, cases written here, planted test bugs            |
-| doc/        | design review, block notes, design failure notes                |
-| scripts/    | the Tcl behind `make sim`                                       |
+| Path     | Contents                                                         |
+|----------|------------------------------------------------------------------|
+| cells/   | one SPICE subcircuit a file, the core and the top level          |
+| benches/ | ngspice testbenches, the shared board fixture, the Tcl measures  |
+| signoff/ | sign-off configuration, locked limits, open items                |
+| tests/   | project tests, cases written here, planted test bugs             |
+| doc/     | design review, block notes, design failure notes, layout picture |
+| layout/  | the Magic script that draws the core                             |
+| scripts/ | the Tcl behind `make sim`, the layout picture                    |
