@@ -159,6 +159,11 @@ proc generate {type instance params x y flip} {
     select clear
 }
 
+# Highest drawn edge so far, which the next channel clears
+proc reach {y} {
+    set ::top [expr {max($::top, $y)}]
+}
+
 proc pin {channel net x y layer} {
     lappend ::pins [list $channel $net $x $y $layer]
 }
@@ -215,6 +220,7 @@ proc mos {name x y channel flip guard} {
         pin $channel [body $kind] [expr {$x - $ringx}] [expr {$y + $sign * $ringy}] li
         set ::extent($cell) [list [expr {$x - $ringx - 0.145}] [expr {$y - $ringy - 0.145}] \
                                  [expr {$x + $ringx + 0.145}] [expr {$y + $ringy + 0.145}]]
+        reach [expr {$y + $ringy + 0.145}]
     } else {
         if {$fingers > 1} {
             rect m1 $first [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
@@ -252,6 +258,7 @@ proc resistor {name x y channel} {
     pin $channel $end1 [expr {$cx - $ends}] $top li
     pin $channel $end2 [expr {$cx + $ends}] $top li
     pin $channel VSS [expr {$cx - $ringx}] [expr {$cy + $ringy}] li
+    reach [expr {$cy + $ringy + 0.145}]
     return [expr {$cx + $ringx + 0.145}]
 }
 
@@ -265,6 +272,7 @@ proc capacitor {name x y channel} {
     generate sky130_fd_pr__cap_mim_m3_1 $cell [list w $width l $length] $cx $cy 0
     pin $channel $top [expr {$cx - 0.73}] [expr {$cy + $length / 2.0 - 0.4}] m4
     pin $channel $bottom [expr {$cx + $width / 2.0 + 0.67}] [expr {$cy + $length / 2.0}] m4
+    reach [expr {$cy + $length / 2.0 + 0.2}]
     return [expr {$cx + $width / 2.0 + 0.93}]
 }
 
@@ -357,12 +365,22 @@ proc ring {kind channel cells} {
         sky130::mvsubconn_guard_draw
     }
     pin $channel [body $kind] $x1 $y2 li
+    reach [expr {$y2 + 0.085}]
     return [expr {$x2 + 0.085}]
 }
 
 # ==============================================================================
 # Channels
 # ==============================================================================
+
+# Channel of the rows below, its first track 1 um over their highest edge.
+# Returns the lower edge of the next row.
+proc tracks {name nets} {
+    set y0 [grid [expr {$::top + 1.0}]]
+    lappend ::channels $name $y0 1 $nets
+    set ::top [expr {$y0 + ([llength $nets] - 1) * $::track_pitch}]
+    return [grid [expr {$::top + 2.0}]]
+}
 
 # Every pin runs on metal2 straight to its net's metal3 track in the channel
 # of its row. Nets that leave a channel run on metal4 trunks at the left,
@@ -448,54 +466,69 @@ set ports {VIN VSS EN RANGE VREF FB EAOUT NBIAS}
 set root [pwd]
 set pins {}
 set cells {}
+set top 0.0
 
 load fusrail_core
 units internal
 snap internal
 
-# input cross-quad, lower line facing down, and the EA's gain resistors
-set x [ring n c1 [group 23.0 7.0 {
+# The quad's lower line faces the only channel that runs downwards.
+set channels {c0 6.0 -1 {VSS FOLDA VREF TAIL FOLDB FB}}
+set y 7.0
+
+# input cross-quad and the EA's gain resistors
+set x [ring n c1 [group 23.0 $y {
     {c0 1 {dquad xinp1 xinn1 dquad}}
     {c1 0 {dquad xinn2 xinp2 dquad}}
 }]]
-set x [resistor xrgain0 [expr {$x + $ring_gap}] 7.0 c1]
-set x [resistor xrgain1 [expr {$x + $ring_gap}] 7.0 c1]
-row [expr {$x + $ring_gap}] 7.0 c1 {xtail1 xtail0 xtailsw}
+set x [resistor xrgain0 [expr {$x + $ring_gap}] $y c1]
+set x [resistor xrgain1 [expr {$x + $ring_gap}] $y c1]
+row [expr {$x + $ring_gap}] $y c1 {xtail1 xtail0 xtailsw}
+set y [tracks c1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE EAOUT RMID VREP}]
 
 # NMOS mirror
-set x [ring n c2 [group 23.0 39.0 {{c2 0 {dmirror xmca xmcb xmcb xmca dmirror}}}]]
-set x [row [expr {$x + $ring_gap}] 39.0 c2 {xclamp xrgainsw xrep xrinvn}]
-ring n c2 [group [expr {$x + $ring_gap}] 39.0 {{c2 0 {dbase xmba xmbb xmbb xmba dbase}}}]
+set x [ring n c2 [group 23.0 $y {{c2 0 {dmirror xmca xmcb xmcb xmca dmirror}}}]]
+set x [row [expr {$x + $ring_gap}] $y c2 {xclamp xrgainsw xrep xrinvn}]
+ring n c2 [group [expr {$x + $ring_gap}] $y {{c2 0 {dbase xmba xmbb xmbb xmba dbase}}}]
+set y [tracks c2 {VSS MIRIN EAOUT MIRA MIRB NCAS RMID RANGE VREP ENB RANGEB}]
 
 # fold sources
-ring p c3 [group 23.0 57.0 {{c3 0 {
+ring p c3 [group 23.0 $y {{c3 0 {
     dfold xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
     xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda1 dfold
 }}}]
+set y [tracks c3 {VIN FOLDA FOLDB PBIAS FOLDAS FOLDBS}]
 
 # PMOS cascodes, switches and replica source
 # A PMOS row keeps 3 um from a grouped ring, so that the two wells stay 2 um apart.
-set x [ring p c4 [group 23.0 78.5 {{c4 0 {dcascode xcasa xcasb xcasb xcasa dcascode}}}]]
-row [expr {$x + 3.0}] 78.5 c4 {
+set x [ring p c4 [group 23.0 $y {{c4 0 {dcascode xcasa xcasb xcasb xcasa dcascode}}}]]
+row [expr {$x + 3.0}] $y c4 {
     xfoldasw xfoldbsw xrepsrc0a xrepsrc0b xrepsrc0c xrepsrc0d xrepsrc0e
     xrepsrc1 xrepsw xrinvp
 }
+set y [tracks c4 {
+    VIN MIRIN PCAS FOLDA EAOUT FOLDB FOLDAS FOLDBS RANGEB VREP PBIAS
+    REPA REPB REPC REPD REPS RANGE
+}]
 
 # beta multiplier and bias NMOS
-set x [ring n c5 [group 23.0 106.8 {{c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}}}]]
-row [expr {$x + $ring_gap}] 106.8 c5 {
+set x [ring n c5 [group 23.0 $y {{c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}}}]]
+row [expr {$x + $ring_gap}] $y c5 {
     xinjsns xnctop xncbot xpcsnk xenn xdlyclr xdlyn xkick1 xkick2 xinjoff
     xinj xoffn xoffnc
 }
+set y [tracks c5 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}]
 
 # bias PMOS
-set x [ring p c6 [group 23.0 125.6 {{c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}}}]]
-row [expr {$x + 3.0}] 125.6 c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
+set x [ring p c6 [group 23.0 $y {{c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}}}]]
+row [expr {$x + 3.0}] $y c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
+set y [tracks c6 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}]
 
 # bias resistor and start-up delay
-set x [resistor xrs 23.0 142.0 c7]
-set x [resistor xrdly [expr {$x + $ring_gap}] 142.0 c7]
-capacitor xcdly [expr {$x + 2.0}] 142.0 c7
+set x [resistor xrs 23.0 $y c7]
+set x [resistor xrdly [expr {$x + $ring_gap}] $y c7]
+capacitor xcdly [expr {$x + 2.0}] $y c7
+tracks c7 {VSS RS EN DLY}
 
 # ==============================================================================
 # Wiring
@@ -508,17 +541,6 @@ foreach name [array names device] {
     if {[string match x* $name] && [lindex [array get count $name] 1] != $wanted} {
         error "$name is drawn [lindex [array get count $name] 1] times, not $wanted"
     }
-}
-
-set channels {
-    c0   6.0  -1 {VSS FOLDA VREF TAIL FOLDB FB}
-    c1  31.0   1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE EAOUT RMID VREP}
-    c2  47.0   1 {VSS MIRIN EAOUT MIRA MIRB NCAS RMID RANGE VREP ENB RANGEB}
-    c3  72.5   1 {VIN FOLDA FOLDB PBIAS FOLDAS FOLDBS}
-    c4  92.0   1 {VIN MIRIN PCAS FOLDA EAOUT FOLDB FOLDAS FOLDBS RANGEB VREP PBIAS REPA REPB REPC REPD REPS RANGE}
-    c5 114.0   1 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}
-    c6 132.0   1 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}
-    c7 167.5   1 {VSS RS EN DLY}
 }
 
 set trunks {}
