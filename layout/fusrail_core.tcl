@@ -439,14 +439,14 @@ proc route {} {
 
     dict for {net x} $::trunks {
         if {![info exists reach($net)]} {
-            puts "no pin on $net, so no trunk"
-            continue
+            puts "no pin on $net, so its trunk is a stub"
+            set reach($net) {}
         }
-        set ys $reach($net)
+        set ys [expr {[llength $reach($net)] ? $reach($net) : 0.0}]
         set half [expr {$::trunk_width / 2.0}]
         set top [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
         rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] [expr {$x + $half}] $top
-        foreach y $ys {
+        foreach y $reach($net) {
             via via3 $x $y
         }
         if {$net in $::ports} {
@@ -481,6 +481,7 @@ set x [ring n c1 [group 23.0 $y {
     {c0 1 {dquad xinp1 xinn1 dquad}}
     {c1 0 {dquad xinn2 xinp2 dquad}}
 }]]
+set output [expr {$x + $ring_gap / 2.0}]
 set x [resistor xrgain0 [expr {$x + $ring_gap}] $y c1]
 set x [resistor xrgain1 [expr {$x + $ring_gap}] $y c1]
 row [expr {$x + $ring_gap}] $y c1 {xtail1 xtail0 xtailsw}
@@ -554,7 +555,7 @@ foreach net {
 }
 
 # EAOUT runs up beside the cross-quad, close to all its pins
-dict set trunks EAOUT 58.0
+dict set trunks EAOUT $output
 
 route
 
