@@ -10,7 +10,8 @@
 # number of units, then drain, gate and source. W is split evenly over the
 # units and fingers. Resistors hold w, l and snake segments, then both ends.
 # The MIM cap holds w and l, then top and bottom plate. Names and nets are the
-# schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT.
+# schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT. Dummies
+# (names from d) tie every terminal to their rail, so that LVS drops them.
 
 array set device {
     xenp      {p   1     0.5   1   1   ENB    EN     VIN}
@@ -134,8 +135,9 @@ proc via {layer x y} {
 }
 
 # The kit's magic::gencell names a cell after a 30-bit hash of its parameters
-# and draws into an existing cell of that name. Two of this core's devices
-# collide, so cells are named here, one for each distinct parameter set.
+# and draws into an existing cell of that name. Two of this core's parameter
+# sets collide, so cells are named here, one for each distinct set, and are
+# placed by their own origin.
 proc generate {type instance params x y flip} {
     set params [dict merge [sky130::${type}_defaults] $params]
     catch {set params [sky130::${type}_check $params]}
