@@ -42,23 +42,58 @@ xmcb OUT   NCAS MIRB  VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 
 xmba MIRA  MIRIN VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmbb MIRB  MIRIN VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* gain resistor to the driver replica
-* the replica diode's own 1/gm adds to these, most in low range
-xrgain0 OUT   RMID VSS sky130_fd_pr__res_high_po w=0.35 l=77
-xrgain1 RMID  VREP VSS sky130_fd_pr__res_high_po w=0.35 l=41
-xrgainsw RMID RANGE VREP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gain resistors to the driver replicas
+* Each range has its own string and replica, and RANGE switches the replica's
+* foot at VSS. A switch inside the string sits near 1.1 V at ss, 0 C and 2.2 V,
+* where a thick-oxide NMOS gated from VIN does not turn on.
 
-* driver replica, 1/50 of the driver at its half-load density
-xrep     VREP  VREP  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
-* 0.2 uA from five copies of the PBIAS diode in series, since a narrow device runs at twice its ratio
-xrepsrc0a VREP  PBIAS REPA VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepsrc0b REPA  PBIAS REPB VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepsrc0c REPB  PBIAS REPC VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepsrc0d REPC  PBIAS REPD VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepsrc0e REPD  PBIAS VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1.8 uA more in high range
-xrepsrc1  VREP  PBIAS REPS VIN sky130_fd_pr__pfet_g5v0d10v5 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38
-xrepsw    REPS RANGEB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low range, eight 76 kOhm units
+xrgainl1 OUT  RL1   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl2 RL1  RL2   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl3 RL2  RL3   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl4 RL3  RL4   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl5 RL4  RL5   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl6 RL5  RL6   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl7 RL6  RL7   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainl8 RL7  VREPL VSS sky130_fd_pr__res_high_po w=0.35 l=75
+
+* high range, three units
+xrgainh1 OUT  RH1   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainh2 RH1  RH2   VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainh3 RH2  VREPH VSS sky130_fd_pr__res_high_po w=0.35 l=75
+
+* Replica units are 1/50 of the driver. They are stacked, two in low range and
+* three in high range, because the narrow unit runs at about twice its ratio and
+* the driver sits on the cap's drop, so a single unit put the zero-current point
+* at a fifth of full load instead of near half.
+
+* low-range replica, 0.17 uA
+xrepl1    VREPL VREPL REPL1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xrepl2    REPL1 VREPL REPL2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xreplsw   REPL2 RANGEB VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* five copies of the PBIAS diode in series, since a narrow device runs at twice its ratio
+xreplsrca VREPL PBIAS REPLA VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplsrcb REPLA PBIAS REPLB VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplsrcc REPLB PBIAS REPLC VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplsrcd REPLC PBIAS REPLD VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplsrce REPLD PBIAS REPLE VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplon   REPLE RANGE VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* high-range replica, 1.9 uA
+xreph1    VREPH VREPH REPH1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xreph2    REPH1 VREPH REPH2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xreph3    REPH2 VREPH REPH3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xrephsw   REPH3 RANGE VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrephsrc  VREPH PBIAS REPHS VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xrephon   REPHS RANGEB VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* low-range upper clamp
+* Two diodes hold OUT near 1.9 V in low range. From the rail the slow
+* low-range amplifier answers too late at the end of wake-up, and VOUT then
+* overshoots by up to 45 mV, which only the divider current discharges.
+xtop1  OUT  OUT    TOPM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtop2  TOPM TOPM   TOPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopsw TOPS RANGEB VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * disable clamp
 xclamp OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
