@@ -60,32 +60,32 @@ xrgainl8 RL7  VREPL VSS sky130_fd_pr__res_high_po w=0.35 l=75
 * high range, three units
 xrgainh1 OUT  RH1   VSS sky130_fd_pr__res_high_po w=0.35 l=75
 xrgainh2 RH1  RH2   VSS sky130_fd_pr__res_high_po w=0.35 l=75
-xrgainh3 RH2  VREPH VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrgainh3 RH2  VREP  VSS sky130_fd_pr__res_high_po w=0.35 l=75
 
-* Replica units are 1/50 of the driver. They are stacked, two in low range and
-* three in high range, because the narrow unit runs at about twice its ratio and
-* the driver sits on the cap's drop, so a single unit put the zero-current point
-* at a fifth of full load instead of near half.
+* Replica units are 1/50 of the driver, stacked two in low range and three in
+* high range. The narrow unit runs at about twice its ratio and the driver sits
+* on the cap's drop, so a single unit put the zero-current point near a fifth of
+* full load. The stacks bring it to between half and full load.
 
 * low-range replica, 0.17 uA
 xrepl1    VREPL VREPL REPL1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
 xrepl2    REPL1 VREPL REPL2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
 xreplsw   REPL2 RANGEB VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * five copies of the PBIAS diode in series, since a narrow device runs at twice its ratio
-xreplsrca VREPL PBIAS REPLA VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplsrcb REPLA PBIAS REPLB VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplsrcc REPLB PBIAS REPLC VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplsrcd REPLC PBIAS REPLD VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplsrce REPLD PBIAS REPLE VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplon   REPLE RANGE VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepsrc0a VREPL PBIAS REPLA VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsrc0b REPLA PBIAS REPLB VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsrc0c REPLB PBIAS REPLC VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsrc0d REPLC PBIAS REPLD VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsrc0e REPLD PBIAS REPLE VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsrc0s REPLE RANGE VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* high-range replica, 1.9 uA
-xreph1    VREPH VREPH REPH1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
-xreph2    REPH1 VREPH REPH2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
-xreph3    REPH2 VREPH REPH3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+* high-range replica on VREP, 1.9 uA
+xreph1    VREP  VREP  REPH1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xreph2    REPH1 VREP  REPH2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
+xreph3    REPH2 VREP  REPH3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54 ps=1.54
 xrephsw   REPH3 RANGE VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrephsrc  VREPH PBIAS REPHS VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xrephon   REPHS RANGEB VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrepsrc1  VREP  PBIAS REPHS VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xrepsw    REPHS RANGEB VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * low-range upper clamp
 * Two diodes hold OUT near 1.9 V in low range. From the rail the slow
