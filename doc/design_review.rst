@@ -18,7 +18,7 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - R1
      - The gain resistor returned to the mirror's diode node, far from the gate voltage the driver needs at load, so the EA's swing over A_ea·β alone gave 1.2 to 1.45 % of output error at 10 mA at the slow and fast corners.
      - serious
-     - The gain resistor returns to VREP, a replica of the driver at 1/50 of its width fed at its half-load density in each range. The driver needs about 0.3 V of overdrive at 10 mA, and a separate device caps its start-up current.
+     - The gain resistor returns to a replica of the driver in each range, whose zero-current point sits near the range's full load. The driver needs about 0.3 V of overdrive at 10 mA, and a separate device caps its start-up current.
      - The regulate rows at every corner, and the accuracy row with 20 mismatch samples, whose bench also prints the EA's swing from half to full load (eaout_swing_mv, 164 mV mean at tt).
    * - R2
      - The bond wire resonates with about 55 pF on chip near 480 MHz, and with a larger N the loop gain there could cross unity a second time.
@@ -58,5 +58,5 @@ The plan was reviewed before design by working concrete cases through it by hand
    * - S1
      - In low range at no load and the fast corner, the pair steers the whole tail to one side at wake-up, a fold source smaller than the tail lets its node collapse, and the output overshoots and recovers only through the divider's 5 uA.
      - serious
-     - Each fold source supplies more than the whole tail in both ranges (4.5 uA against 3.0 uA, 35.6 uA against 27.4 uA at tt).
+     - Each fold source supplies more than the whole tail in both ranges (4.2 uA against 3.0 uA, 36.1 uA against 27.4 uA at tt).
      - The project's wake_no_load row, enable to the last entry into the 1 % band at no load in both ranges, every corner, worst 13.5 us at ss_cold.
