@@ -24,7 +24,7 @@ xloadpc drains pcas  pcsrc psup sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58   a
 
 * unit current monitor
 vmon monsup 0 1.5
-xmon monsup nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon monsup nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 save v(nbias) v(pbias) v(ncas) v(pcas) v(xdut.ncs) v(xdut.pcs) v(vin) i(vmon) i(vsupply)

@@ -28,7 +28,7 @@ xdriver drain eaout 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 
 
 * unit current monitor, a copy of the unit device
 vmon monsup 0 1.5
-xmon monsup nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon monsup nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 save v(nbias) v(eaout) i(vmon)

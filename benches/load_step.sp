@@ -15,7 +15,7 @@ xdut vin 0 en range vref vout fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5
-xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set wr_singlescale
