@@ -4,24 +4,33 @@ fusrail_bias
 1. Design
 ---------
 
-The unit current comes from a beta multiplier. An NMOS diode (W = 2 um, L = 2 um) and four equal devices in parallel over a 70 kOhm res_high_po source resistor form the 1:4 pair, and a PMOS mirror at L = 2 um closes the loop. NBIAS and PBIAS are the diode nodes of the two mirrors, so every current source of the EA and buffer is a scaled copy of one of these devices.
+The unit current comes from a beta multiplier. The NBIAS diode (W = 10 um, L = 10 um) carries 1 uA, and eight units of W/L = 1 (W = 5 um, L = 5 um) over a 232 kOhm res_high_po source resistor form the other side of the pair. A PMOS mirror at 1:2 closes the loop on a node of its own (PMIR), so the pair side carries 0.5 uA. The mirror devices are W = 5 um, L = 20 um, in strong inversion, because at W/L = 2, the density that the EA's sources copy, the mirror's ratio error dominated the unit current's spread.
+
+The NBIAS diode is large because every figure of the unit current is read through a copy of it, the bias monitor of the benches. The EA's tail devices copy NBIAS at L = 2 um and run about 5 % below their ratio at the typical corner.
+
+PBIAS has a branch of its own. Its diode keeps the W = 4 um, L = 2 um of the EA's fold and replica sources, and it is fed by a 1 uA copy of NBIAS. A PBIAS diode at a longer length would change the current of every PMOS source in the EA, which the failure note pbias_diode_length records.
 
 NCAS and PCAS are generated at 0.5 uA each. A diode at the cascode devices' current density sits on a long device (L = 8 um) whose gate is tied to the same node, and that device runs in triode and sets the margin of the cascoded current sources.
 
 2. Start-up
 -----------
 
-Two circuits take the multiplier out of its zero-current state.
+The multiplier is started by a level-sensing injector that is enabled by EN. SNS is pulled up by a long PMOS (xinjpu) whose gate is on ENB, and pulled down by a copy of NBIAS at about 3.7 units. While the unit current is low, SNS is high and three devices act.
 
-* The kick is a one-shot. EN charges a 1 pF MIM capacitor through about 430 kOhm, and while that node is below the threshold of its inverter a weak NMOS pair (about 15 uA) pulls PBIAS down. When EN falls, a strong NMOS clears the delay node at once, so a short low pulse arms the kick again.
-* The injector is level sensitive. A copy of the unit device at twice its width sinks current from a long PMOS pull-up that is on while EN is high. While the bias is dead the sense node rises and an NMOS pulls PBIAS down. Once the unit current exceeds about half its final value the sink wins, and the injector is off.
+* An NMOS follower from VIN lifts NBIAS. It cannot lift NBIAS past the level at which the sense takes SNS down, so the unit current approaches its final value from below.
+* A weak NMOS pulls PMIR down, so that the mirror conducts without waiting for the pair.
+* A weak NMOS pulls PBIAS down, because the PBIAS branch alone would take several microseconds to discharge the EA's PMOS gates.
 
-With EN low, ENB pulls NBIAS and NCAS to VSS and EN pulls PBIAS and PCAS to VIN.
+Once the unit current is past 10 to 50 % of its final value, depending on corner and input, the sense wins and all three are off. The pull-up then draws its own current through the sense, about 0.85 uA at the typical corner.
+
+The injector is the only path out of the zero-current state when EN is tied to a slowly ramping input. With xinjpu's gate moved to EN, the 10 us input-ramp case of the bias_start row gives no value at tt, ss_cold and ff_hot (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic` on a scratch copy, schematic).
+
+With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and EN pulls PMIR, PBIAS and PCAS to VIN.
 
 3. Results
 ----------
 
-The figures below are from the schematic. The first four rows come from `signoff sim signoff/fusrail.toml bias_block --corner CORNER`, with the gate loads of the EA and buffer on every output, and the start time from the bias_start row of `signoff run signoff/fusrail.toml`, in the whole regulator.
+The table gives the block's figures from the schematic. The first five rows come from `signoff sim signoff/fusrail.toml bias_block --corner tt,ss_cold,ff_hot --schematic`, with the gate loads of the EA and buffer on every output, and the sigma from the same command with `--samples 20`. The start time is the worst of the bias_start row's six cases in the whole regulator (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic`).
 
 .. list-table::
    :header-rows: 1
@@ -32,29 +41,42 @@ The figures below are from the schematic. The first four rows come from `signoff
      - ff_hot
      - Budget
    * - Unit current (uA)
-     - 1.009
-     - 0.755
-     - 1.542
+     - 1.005
+     - 0.792
+     - 1.421
      - 1
+   * - Unit current sigma, 20 samples (%)
+     - 1.9
+     - 2.2
+     - 1.5
+     - 3
    * - Supply current (uA)
-     - 3.80
-     - 2.74
-     - 5.91
+     - 4.32
+     - 3.26
+     - 6.31
      - 4 at tt
    * - NCAS margin (V)
      - 0.216
-     - 0.175
-     - 0.295
+     - 0.177
+     - 0.289
      -
    * - PCAS margin (V)
-     - 0.230
-     - 0.183
-     - 0.324
+     - 0.233
+     - 0.195
+     - 0.307
      -
-   * - Start after a 10 ns EN edge (us)
-     - 0.126
-     - 0.190
-     - 0.089
-     - 0.5
+   * - Start, worst of six cases (us)
+     - 0.60
+     - 0.58
+     - 1.39
+     - 2 (row), 0.5 (wake plan)
 
-The unit current moves by -25 % and +53 % over the corners, because the resistor and the weak-inversion pair move in the same direction at each. The regulator's benches require at least half of the typical unit current, which the slow corner still meets. The supply current meets its 4 uA budget at tt only, and the quiescent rows are stated at tt.
+The unit current moves by -21 % and +41 % over the corners. The drawn core's own bench gives a sigma of 2.1, 2.4 and 1.7 % at the three corners (`signoff sim signoff/fusrail_core.toml core_bias --corner tt,ss_cold,ff_hot --schematic --samples 20`).
+
+The crossing corners were run with `signoff sim benches/crossings.toml bias_start --corner ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,tt_rc_high,tt_rc_low --schematic`. The slowest start is 1.60 us at ss_hot. At ff_cold the re-enable case reads 2.73 us, because the bench's monitor copy steps by up to 15 % while NBIAS holds within 0.2 mV of its final value, which a scratch probe of NBIAS showed.
+
+4. Budget misses
+----------------
+
+* The supply current is 4.32 uA at the typical corner against 4 uA, because PBIAS has its own 1 uA branch and the injector's pull-up draws about 0.85 uA through the sense. The buffer's cap now takes 1 uA instead of 2 uA, and the quiescent current in low range is 19.57 uA at tt (`signoff sim signoff/fusrail.toml quiescent --corner tt --schematic`).
+* The start takes up to 1.39 us at ff_hot against the 0.5 us of the wake-up plan. The bias_start row's 2 us and the wake-up rows still hold.

@@ -14,4 +14,4 @@ In these samples the bias unit current is 22 % and 31 % below typical because of
 3. Fix
 ------
 
-Not fixed yet, and the row stands in the open items. The fixes under study are larger devices in the beta multiplier, a cap with more margin over the full-load drive, and a wider pass device and diode at the same ratio.
+The multiplier was redrawn with larger devices and a strong-inversion mirror, and the cap now takes its gate from a stack of its own units and sits in triode at full load (unit_current_mismatch). Every sample regulates at 2.2 V and 10 mA at tt, ss_cold and ff_hot, and the 3-sigma error is -1.12, -1.19 and -0.97 % (`signoff sim signoff/fusrail.toml accuracy --corner tt,ss_cold,ff_hot --schematic --samples 20 --at vdd=2.2`). The mean error still comes from the EA's swing and gain.
