@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* fusrail_bias.spice  beta-multiplier bias with enable injector
+* fusrail_bias.spice  beta-multiplier bias with enable-driven kick
 * ------------------------------------------------------------------------------
 
 .subckt fusrail_bias VIN VSS EN ENB NBIAS PBIAS NCAS PCAS
@@ -53,7 +53,7 @@ xpctop PCAS PCAS  PCS  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1  ad=0.58 as=0.58
 xpcbot PCS  PCAS  VIN  VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ==============================================================================
-* Start-up injector
+* Start-up kick
 * ==============================================================================
 
 * level sense

@@ -15,7 +15,7 @@ NCAS and PCAS are generated at 0.5 uA each. A diode at the cascode devices' curr
 2. Start-up
 -----------
 
-The multiplier is started by a level-sensing injector that is enabled by EN. SNS is pulled up by a long PMOS (xinjpu) whose gate is on ENB, and pulled down by a copy of NBIAS at about 3.7 units. While the unit current is low, SNS is high and three devices act.
+The multiplier is started by a kick driven from EN, which ends on the unit current itself rather than after a fixed delay. The kick is a level-sensing injector. SNS is pulled up by a long PMOS (xinjpu) whose gate is on ENB, and pulled down by a copy of NBIAS at about 3.7 units. While the unit current is low, SNS is high and three devices act.
 
 * An NMOS follower from VIN lifts NBIAS. It cannot lift NBIAS past the level at which the sense takes SNS down, so the unit current approaches its final value from below.
 * A weak NMOS pulls PMIR down, so that the mirror conducts without waiting for the pair.
@@ -23,7 +23,7 @@ The multiplier is started by a level-sensing injector that is enabled by EN. SNS
 
 Once the unit current is past 10 to 50 % of its final value, depending on corner and input, the sense wins and all three are off. The pull-up then draws its own current through the sense, about 0.85 uA at the typical corner.
 
-The injector is the only path out of the zero-current state when EN is tied to a slowly ramping input. With xinjpu's gate moved to EN, the 10 us input-ramp case of the bias_start row gives no value at tt, ss_cold and ff_hot (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic` on a scratch copy, schematic).
+The same injector serves an EN edge, EN tied to a ramping input and a short EN-low pulse, so no one-shot is needed and none can overdrive NBIAS. It is the only path out of the zero-current state when EN is tied to a slowly ramping input. With xinjpu's gate moved to EN, the 10 us input-ramp case of the bias_start row gives no value at tt, ss_cold and ff_hot (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic` on a scratch copy, schematic).
 
 With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and EN pulls PMIR, PBIAS and PCAS to VIN.
 
