@@ -22,6 +22,11 @@ xdut vin 0 en range vref vout fusrail
 vmon monsup 0 1.5
 xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* Gear integration, because the trapezoidal rule leaves the monitor's gate
+* charge ringing from step to step at ff, 0 C and 3.0 V, which reads as a
+* unit current still 2 % off its final value tens of microseconds later.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
