@@ -16,33 +16,36 @@
 array set device {
     xenp      {p   1     0.5   1   1   ENB    EN     VIN}
     xenn      {n   0.5   0.5   1   1   ENB    EN     VSS}
-    xn1       {n   2     2     1   1   NBIAS  NBIAS  VSS}
-    xn2a      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2b      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2c      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2d      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xrs       {r   0.69  150   8   -   RS     VSS}
-    xp1       {p   4     2     1   2   PBIAS  PBIAS  VIN}
-    xp2       {p   4     2     1   2   NBIAS  PBIAS  VIN}
+    xn1       {n   10    10    1   1   NBIAS  NBIAS  VSS}
+    xn2a      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2b      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2c      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2d      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2e      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2f      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2g      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2h      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xrs       {r   0.35  238   52  -   RS     VSS}
+    xp1       {p   5     20    1   1   PMIR   PMIR   VIN}
+    xp2a      {p   5     20    1   1   NBIAS  PMIR   VIN}
+    xp2b      {p   5     20    1   1   NBIAS  PMIR   VIN}
+    xpb       {p   4     2     1   1   PBIAS  PBIAS  VIN}
+    xnpb      {n   9.6   10    1   1   PBIAS  NBIAS  VSS}
     xncsrc    {p   2     2     1   1   NCAS   PBIAS  VIN}
     xnctop    {n   1     1     1   1   NCAS   NCAS   NCS}
     xncbot    {n   1     8     1   1   NCS    NCAS   VSS}
-    xpcsnk    {n   1     2     1   1   PCAS   NBIAS  VSS}
+    xpcsnk    {n   5     10    1   1   PCAS   NBIAS  VSS}
     xpctop    {p   2     1     1   1   PCAS   PCAS   PCS}
     xpcbot    {p   2     8     1   1   PCS    PCAS   VIN}
-    xrdly     {r   0.35  460   24  -   EN     DLY}
-    xcdly     {c   22    22    -   -   DLY    VSS}
-    xdlyclr   {n   2     0.5   1   1   DLY    ENB    VSS}
-    xdlyp     {p   1     0.5   1   1   DLYB   DLY    VIN}
-    xdlyn     {n   0.5   0.5   1   1   DLYB   DLY    VSS}
-    xkick1    {n   1     0.5   1   1   PBIAS  EN     KICKS}
-    xkick2    {n   0.5   4     1   1   KICKS  DLYB   VSS}
-    xinjsns   {n   4     2     1   1   SNS    NBIAS  VSS}
+    xinjsns   {n   8     2     1   1   SNS    NBIAS  VSS}
     xinjpu    {p   0.42  20    1   1   SNS    ENB    VIN}
     xinjoff   {n   0.5   0.5   1   1   SNS    ENB    VSS}
-    xinj      {n   0.5   4     1   1   PBIAS  SNS    VSS}
+    xinj      {n   1     1     1   1   VIN    SNS    NBIAS}
+    xinjpm    {n   0.42  10    1   1   PMIR   SNS    VSS}
+    xinjpb    {n   0.42  10    1   1   PBIAS  SNS    VSS}
     xoffn     {n   1     0.5   1   1   NBIAS  ENB    VSS}
     xoffnc    {n   1     0.5   1   1   NCAS   ENB    VSS}
+    xoffpm    {p   1     0.5   1   1   PMIR   EN     VIN}
     xoffp     {p   2     0.5   1   1   PBIAS  EN     VIN}
     xoffpc    {p   2     0.5   1   1   PCAS   EN     VIN}
 
@@ -81,10 +84,10 @@ array set device {
     xclamp    {n   1     0.5   1   1   EAOUT  ENB    VSS}
 
     dquad     {n   20    1     2   1   VSS    VSS    VSS}
-    dbeta     {n   2     2     1   1   VSS    VSS    VSS}
+    dbeta     {n   5     5     1   1   VSS    VSS    VSS}
     dmirror   {n   5     1     1   1   VSS    VSS    VSS}
     dbase     {n   5     2     1   1   VSS    VSS    VSS}
-    dpmirror  {p   2     2     1   1   VIN    VIN    VIN}
+    dpmirror  {p   5     20    1   1   VIN    VIN    VIN}
     dfold     {p   12    2     1   1   VIN    VIN    VIN}
     dcascode  {p   10    1     1   1   VIN    VIN    VIN}
 }
@@ -514,24 +517,38 @@ set y [tracks c4 {
     REPA REPB REPC REPD REPS RANGE
 }]
 
-# beta multiplier and bias NMOS
-set x [ring n c5 [group 23.0 $y {{c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}}}]]
-row [expr {$x + $ring_gap}] $y c5 {
-    xinjsns xnctop xncbot xpcsnk xenn xdlyclr xdlyn xkick1 xkick2 xinjoff
-    xinj xoffn xoffnc
-}
-set y [tracks c5 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}]
+# beta multiplier
+# xn1, xnpb and xinjsns keep one finger each. At half the width they fall in
+# another model bin, which moved the extracted unit current by 6 %.
+# The pair units sit level with the top of xn1, because the ring's thick-oxide
+# band alone is under the 0.6 um of hvi.1 wherever no device reaches it.
+set lift [expr {[lindex [unit xn1] 1] - [lindex [unit xn2a] 1]}]
+set step [expr {[lindex [unit xn2a] 5] + $group_gap}]
+set beta [group 23.0 [expr {$y + $lift}] {{c5 0 {dbeta xn2a xn2b xn2c xn2d}}}]
+lappend beta {*}[group [expr {23.0 + 5 * $step}] $y {{c5 0 {xn1}}}]
+set x [expr {23.0 + 5 * $step + [lindex [unit xn1] 5] + $group_gap}]
+lappend beta {*}[group $x [expr {$y + $lift}] {{c5 0 {xn2e xn2f xn2g xn2h dbeta}}}]
+set x [ring n c5 $beta]
+row [expr {$x + $ring_gap}] $y c5 {xnpb xinjsns xpcsnk xoffn}
+set y [tracks c5 {VSS PMIR NBIAS RS PBIAS SNS PCAS ENB}]
+
+# PMOS mirror
+ring p c6 [group 23.0 $y {{c6 0 {dpmirror xp2a xp1 xp2b dpmirror}}}]
+set y [tracks c6 {VIN PMIR NBIAS}]
+
+# bias NMOS, one width to a ring for the same hvi.1 band
+set x [ring n c7 [group 23.0 $y {{c7 0 {xinj xnctop xncbot}}}]]
+set x [ring n c7 [group [expr {$x + $ring_gap}] $y {{c7 0 {xinjpb xinjpm}}}]]
+row [expr {$x + $ring_gap}] $y c7 {xinjoff xenn xoffnc}
+set y [tracks c7 {VSS SNS NBIAS NCS NCAS PBIAS VIN PMIR ENB EN}]
 
 # bias PMOS
-set x [ring p c6 [group 23.0 $y {{c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}}}]]
-row [expr {$x + 3.0}] $y c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
-set y [tracks c6 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}]
-
-# bias resistor and start-up delay
-set x [resistor xrs 23.0 $y c7]
-set x [resistor xrdly [expr {$x + $ring_gap}] $y c7]
-capacitor xcdly [expr {$x + 2.0}] $y c7
-tracks c7 {VSS RS EN DLY}
+set x [ring p c8 [group 23.0 $y {{c8 0 {xpb xncsrc xpctop xpcbot xinjpu}}}]]
+set x [row [expr {$x + 3.0}] $y c8 {xenp xoffpm xoffp xoffpc}]
+# 52 segments keep xrs as low as the PMOS ring and put each segment on a
+# 10 nm step. A segment on an odd 5 nm step extracts 0.09 um too long.
+resistor xrs [expr {$x + 3.0}] $y c8
+tracks c8 {VIN PBIAS NCAS PCAS PCS SNS ENB EN PMIR VSS RS}
 
 # ==============================================================================
 # Wiring
@@ -550,7 +567,7 @@ set trunks {}
 set x 1.0
 foreach net {
     VSS VIN EN RANGE VREF FB EAOUT NBIAS PBIAS NCAS PCAS ENB RANGEB TAIL
-    FOLDA FOLDB MIRIN FOLDAS FOLDBS RS DLY DLYB SNS RMID VREP
+    FOLDA FOLDB MIRIN FOLDAS FOLDBS RS SNS PMIR RMID VREP
 } {
     dict set trunks $net $x
     set x [expr {$x + $trunk_pitch}]
