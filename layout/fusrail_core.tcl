@@ -9,41 +9,43 @@
 # MOS rows hold the total W and L in um, the fingers of one drawn unit and the
 # number of units, then drain, gate and source. W is split evenly over the
 # units and fingers. Resistors hold w, l and snake segments, then both ends.
-# The MIM cap holds w and l, then top and bottom plate. Names and nets are the
-# schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT. Dummies
+# Names and nets are the schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT. Dummies
 # (names from d) tie every terminal to their rail, so that LVS drops them.
 
 # bias
 array set device {
     xenp      {p   1     0.5   1   1   ENB    EN     VIN}
     xenn      {n   0.5   0.5   1   1   ENB    EN     VSS}
-    xn1       {n   2     2     1   1   NBIAS  NBIAS  VSS}
-    xn2a      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2b      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2c      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xn2d      {n   2     2     1   1   PBIAS  NBIAS  RS}
-    xrs       {r   0.69  150   8   -   RS     VSS}
-    xp1       {p   4     2     1   2   PBIAS  PBIAS  VIN}
-    xp2       {p   4     2     1   2   NBIAS  PBIAS  VIN}
+    xn1       {n   10    10    1   1   NBIAS  NBIAS  VSS}
+    xn2a      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2b      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2c      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2d      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2e      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2f      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2g      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xn2h      {n   5     5     1   1   PMIR   NBIAS  RS}
+    xrs       {r   0.35  238   52  -   RS     VSS}
+    xp1       {p   5     20    1   1   PMIR   PMIR   VIN}
+    xp2a      {p   5     20    1   1   NBIAS  PMIR   VIN}
+    xp2b      {p   5     20    1   1   NBIAS  PMIR   VIN}
+    xpb       {p   4     2     1   1   PBIAS  PBIAS  VIN}
+    xnpb      {n   9.6   10    1   1   PBIAS  NBIAS  VSS}
     xncsrc    {p   2     2     1   1   NCAS   PBIAS  VIN}
     xnctop    {n   1     1     1   1   NCAS   NCAS   NCS}
     xncbot    {n   1     8     1   1   NCS    NCAS   VSS}
-    xpcsnk    {n   1     2     1   1   PCAS   NBIAS  VSS}
+    xpcsnk    {n   5     10    1   1   PCAS   NBIAS  VSS}
     xpctop    {p   2     1     1   1   PCAS   PCAS   PCS}
     xpcbot    {p   2     8     1   1   PCS    PCAS   VIN}
-    xrdly     {r   0.35  460   24  -   EN     DLY}
-    xcdly     {c   22    22    -   -   DLY    VSS}
-    xdlyclr   {n   2     0.5   1   1   DLY    ENB    VSS}
-    xdlyp     {p   1     0.5   1   1   DLYB   DLY    VIN}
-    xdlyn     {n   0.5   0.5   1   1   DLYB   DLY    VSS}
-    xkick1    {n   1     0.5   1   1   PBIAS  EN     KICKS}
-    xkick2    {n   0.5   4     1   1   KICKS  DLYB   VSS}
-    xinjsns   {n   4     2     1   1   SNS    NBIAS  VSS}
+    xinjsns   {n   8     2     1   1   SNS    NBIAS  VSS}
     xinjpu    {p   0.42  20    1   1   SNS    ENB    VIN}
     xinjoff   {n   0.5   0.5   1   1   SNS    ENB    VSS}
-    xinj      {n   0.5   4     1   1   PBIAS  SNS    VSS}
+    xinj      {n   1     1     1   1   VIN    SNS    NBIAS}
+    xinjpm    {n   0.42  10    1   1   PMIR   SNS    VSS}
+    xinjpb    {n   0.42  10    1   1   PBIAS  SNS    VSS}
     xoffn     {n   1     0.5   1   1   NBIAS  ENB    VSS}
     xoffnc    {n   1     0.5   1   1   NCAS   ENB    VSS}
+    xoffpm    {p   1     0.5   1   1   PMIR   EN     VIN}
     xoffp     {p   2     0.5   1   1   PBIAS  EN     VIN}
     xoffpc    {p   2     0.5   1   1   PCAS   EN     VIN}
 
@@ -101,6 +103,8 @@ array set device {
     xclamp    {n   1     0.5   1   1   EAOUT  ENB    VSS}
 
     dquad     {n   20    1     2   1   VSS    VSS    VSS}
+    dbeta     {n   5     5     1   1   VSS    VSS    VSS}
+    dpmirror  {p   5     20    1   1   VIN    VIN    VIN}
     dmirror   {n   3.125 0.5   1   1   VSS    VSS    VSS}
     dbase     {n   6.25  2     1   1   VSS    VSS    VSS}
     dfold     {p   10.9  2     1   1   VIN    VIN    VIN}
@@ -294,20 +298,6 @@ proc resistor {name x y channel {flip 0}} {
     return [expr {$cx + $ringx + 0.145}]
 }
 
-# MIM cap with its bottom plate's lower left corner on x y, both plates
-# reached on metal4 from above
-proc capacitor {name x y channel} {
-    lassign $::device($name) kind width length - - top bottom
-    set cx [expr {$x + $width / 2.0 + 0.93}]
-    set cy [expr {$y + $length / 2.0 + 0.2}]
-    set cell ${name}_[incr ::count($name)]
-    generate sky130_fd_pr__cap_mim_m3_1 $cell [list w $width l $length] $cx $cy 0
-    pin $channel $top [expr {$cx - 0.73}] [expr {$cy + $length / 2.0 - 0.4}] m4
-    pin $channel $bottom [expr {$cx + $width / 2.0 + 0.67}] [expr {$cy + $length / 2.0}] m4
-    reach [expr {$cy + $length / 2.0 + 0.2}]
-    return [expr {$cx + $width / 2.0 + 0.93}]
-}
-
 # ==============================================================================
 # Rows, groups and rings
 # ==============================================================================
@@ -465,11 +455,6 @@ proc route {} {
         }
         set ty $track($channel,$net)
         lappend span($channel,$net) $x
-        if {$layer eq "m4"} {
-            rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
-            via via3 $x $ty
-            continue
-        }
         lappend stubs($channel) [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
         set half [expr {$::stub_width / 2.0}]
         rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
@@ -663,24 +648,37 @@ row [expr {$x + 3.0}] $y c4 {xrepsrc0s xrepsrc0e xrepsrc0d xrepsrc0c xrepsrc0b} 
 
 set y [grid [expr {$top + 3.0}]]
 
-# beta multiplier and bias NMOS
-set x [ring n c5 [group $left $y {{c5 0 {dbeta xn2a xn2b xn1 xn2c xn2d dbeta}}}]]
-row [expr {$x + $ring_gap}] $y c5 {
-    xinjsns xnctop xncbot xpcsnk xenn xdlyclr xdlyn xkick1 xkick2 xinjoff
-    xinj xoffn xoffnc
-}
-set y [tracks c5 {VSS PBIAS NBIAS RS SNS NCAS NCS PCAS ENB EN DLY DLYB KICKS}]
+# beta multiplier
+# xn1, xnpb and xinjsns keep one finger each. At half the width they fall in
+# another model bin, which moved the extracted unit current by 6 %.
+# The pair units sit level with the top of xn1, because the ring's thick-oxide
+# band alone is under the 0.6 um of hvi.1 wherever no device reaches it.
+set lift [expr {[lindex [unit xn1] 1] - [lindex [unit xn2a] 1]}]
+set step [expr {[lindex [unit xn2a] 5] + $group_gap}]
+set beta [group $left [expr {$y + $lift}] {{c5 0 {dbeta xn2a xn2b xn2c xn2d}}}]
+lappend beta {*}[group [expr {$left + 5 * $step}] $y {{c5 0 {xn1}}}]
+set x [expr {$left + 5 * $step + [lindex [unit xn1] 5] + $group_gap}]
+lappend beta {*}[group $x [expr {$y + $lift}] {{c5 0 {xn2e xn2f xn2g xn2h dbeta}}}]
+set x [ring n c5 $beta]
+row [expr {$x + $ring_gap}] $y c5 {xnpb xinjsns xpcsnk xoffn}
+set y [tracks c5 {VSS PMIR NBIAS RS PBIAS SNS PCAS ENB}]
+
+# PMOS mirror
+ring p c6 [group $left $y {{c6 0 {dpmirror xp2a xp1 xp2b dpmirror}}}]
+set y [tracks c6 {VIN PMIR NBIAS}]
+
+# bias NMOS, one width to a ring for the same hvi.1 band
+set x [ring n c7 [group $left $y {{c7 0 {xinj xnctop xncbot}}}]]
+set x [ring n c7 [group [expr {$x + $ring_gap}] $y {{c7 0 {xinjpb xinjpm}}}]]
+row [expr {$x + $ring_gap}] $y c7 {xinjoff xenn xoffnc}
+set y [tracks c7 {VSS SNS NBIAS NCS NCAS PBIAS VIN PMIR ENB EN}]
 
 # bias PMOS
-set x [ring p c6 [group $left $y {{c6 0 {dpmirror xp1 xp2 xp2 xp1 dpmirror}}}]]
-row [expr {$x + 3.0}] $y c6 {xncsrc xpctop xpcbot xenp xdlyp xinjpu xoffp xoffpc}
-set y [tracks c6 {VIN PBIAS NBIAS NCAS PCAS PCS ENB EN DLYB DLY SNS}]
-
-# bias resistor and start-up delay
-set x [resistor xrs $left $y c7]
-set x [resistor xrdly [expr {$x + $ring_gap}] $y c7]
-capacitor xcdly [expr {$x + 2.0}] $y c7
-tracks c7 {VSS RS EN DLY}
+set x [ring p c8 [group $left $y {{c8 0 {xpb xncsrc xpctop xpcbot xinjpu}}}]]
+set x [row [expr {$x + 3.0}] $y c8 {xenp xoffpm xoffp xoffpc}]
+# 52 segments keep xrs as low as the PMOS ring
+resistor xrs [expr {$x + 3.0}] $y c8
+tracks c8 {VIN PBIAS NCAS PCAS PCS SNS ENB EN PMIR VSS RS}
 
 # ==============================================================================
 # Wiring
