@@ -126,13 +126,29 @@ proc crossings::rst_table {widths header rows} {
     return $text
 }
 
-proc crossings::mark {row} {
+# Netlist of the core that a run simulated: "extracted" or "schematic"
+proc crossings::core_netlist {folder} {
+    set extracted [file join $folder netlists fusrail_core.spice]
+    set schematic [file join $folder netlists fusrail_core.schematic.spice]
+    if {[file exists $extracted]} {
+        set header [lindex [split [read_text $extracted] \n] 0]
+        if {![string match "*extracted*" $header]} {
+            error "$extracted: no extraction header"
+        }
+        return extracted
+    }
+    if {[file exists $schematic]} {
+        return schematic
+    }
+    error "$folder holds no netlist of fusrail_core"
+}
+
+proc crossings::mark {row source} {
     set status [dict get $row status]
     set worst  [dict get $row worst]
     if {$worst eq ""} {
         return "no value ($status)"
     }
-    set source [expr {[string match "*extract*" $status] ? "extracted" : "schematic"}]
     set text "$worst ($source)"
     if {![string match "met*" $status]} {
         append text ", **missed**"
@@ -140,7 +156,7 @@ proc crossings::mark {row} {
     return $text
 }
 
-proc crossings::write {tables commands changes change_command} {
+proc crossings::write {tables sources commands changes change_command change_source} {
     variable corners
     variable config
     variable document
@@ -150,7 +166,7 @@ proc crossings::write {tables commands changes change_command} {
 
     append text "1. Crossings\n------------\n\n"
     append text "The short benches were run once at each crossing of process, input, temperature and passives that the CI corners leave out. "
-    append text "Each cell gives the worst figure of the row at that corner, from the netlist that the run simulated (schematic, or the extracted core). "
+    append text "Each cell gives the worst figure of the row at that corner, marked with the netlist of the core that the run simulated (its schematic, or its extracted layout). The gate buffer, pass device and divider are always schematic. "
     append text "The crossings are the following.\n\n"
     set conditions [read_corners $config]
     set rows {}
@@ -174,7 +190,7 @@ proc crossings::write {tables commands changes change_command} {
             if {$about ni $abouts} {
                 lappend abouts $about
             }
-            dict set cell $about $corner [mark $row]
+            dict set cell $about $corner [mark $row [dict get $sources $corner]]
             dict set limits $about "[dict get $row limit] [dict get $row unit]"
         }
     }
@@ -190,7 +206,7 @@ proc crossings::write {tables commands changes change_command} {
     append text [rst_table $widths [list Row Limit {*}$corners] $rows] \n
 
     append text "2. RANGE changes under load\n---------------------------\n\n"
-    append text "RANGE was flipped at 1 mA after the output had settled, in each direction, with ``$change_command``. "
+    append text "RANGE was flipped at 1 mA after the output had settled, in each direction, with ``$change_command``, on the $change_source core. "
     append text "The excursion is the largest distance from the output before the flip, the shift is the change of the regulated level, "
     append text "and the settling time runs from the flip to the last entry into 0.1 % of the final output.\n\n"
     append text [rst_table "16 16 16 16 16" {Corner Direction {Excursion (mV)} {Shift (mV)} {Settling (us)}} $changes]
@@ -212,11 +228,13 @@ proc crossings::main {} {
     variable out
 
     set tables {}
+    set sources {}
     set commands {}
     foreach corner $corners {
         set folder [file join $out $corner]
         dict set commands $corner [simulate [list {*}$benches --corner $corner --out $folder]]
         dict set tables $corner [read_table [file join $folder spec table.md]]
+        dict set sources $corner [core_netlist $folder]
     }
 
     set folder [file join $out range_change]
@@ -235,7 +253,8 @@ proc crossings::main {} {
                                  [format %.2f [dict get $figures t_settle_us]]]
         }
     }
-    write $tables $commands $changes $change_command
+    set change_source [core_netlist $folder]
+    write $tables $sources $commands $changes $change_command $change_source
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
