@@ -9,6 +9,7 @@ namespace eval crossings {
     variable ci_corners {tt ss_cold ff_hot}
     variable out      build/crossings
     variable document doc/crossings.rst
+    variable rerun    1
 }
 
 # ==============================================================================
@@ -100,9 +101,15 @@ proc crossings::read_corners {path} {
 # Runs
 # ==============================================================================
 
+# With --report, the runs already in build/crossings are read again and only
+# the document is written.
 proc crossings::simulate {arguments} {
     variable config
+    variable rerun
     set command [list signoff sim $config {*}$arguments]
+    if {!$rerun} {
+        return [join $command]
+    }
     puts [join $command]
     if {[catch {exec {*}$command >@ stdout 2>@ stderr}]} {
         error "failed: [join $command]"
@@ -152,6 +159,9 @@ proc crossings::mark {row source} {
     set text "$worst ($source)"
     if {![string match "met*" $status]} {
         append text ", **missed**"
+    }
+    if {[string match "*(stretch)*" $status]} {
+        append text ", stretch row"
     }
     return $text
 }
@@ -259,6 +269,12 @@ proc crossings::main {} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd [file normalize [file join [file dirname [info script]] ..]]
+    if {$argv eq "--report"} {
+        set crossings::rerun 0
+    } elseif {$argv ne ""} {
+        puts stderr "usage: tclsh scripts/crossings.tcl ?--report?"
+        exit 2
+    }
     if {[catch crossings::main message]} {
         puts stderr "make crossings: $message"
         exit 1

@@ -29,10 +29,11 @@ proc check {name body expected} {
 
 set names {excursion_mv shift_mv t_settle_us}
 
-check table_rows  {llength [crossings::read_table $cases/table_ok.md]} 2
+check table_rows  {llength [crossings::read_table $cases/table_ok.md]} 3
 check table_worst {dict get [lindex [crossings::read_table $cases/table_ok.md] 1] worst} 1.8508
 check table_mark_met    {crossings::mark [lindex [crossings::read_table $cases/table_ok.md] 0] extracted} "4.6743 (extracted)"
 check table_mark_missed {crossings::mark [lindex [crossings::read_table $cases/table_ok.md] 1] schematic} "1.8508 (schematic), \\*\\*missed\\*\\*"
+check table_mark_stretch {crossings::mark [lindex [crossings::read_table $cases/table_ok.md] 2] extracted} "47.38 (extracted), \\*\\*missed\\*\\*, stretch row"
 check table_garbled {crossings::read_table $cases/table_garbled.md} "error: *not a number"
 check table_header  {crossings::read_table $cases/table_header.md} "error: *unexpected header*"
 check table_missing {crossings::read_table $cases/nothing.md} "error: *missing"
