@@ -30,3 +30,34 @@ The table gives the pass device's voltages at 10 mA in high range at the typical
      - 261
 
 At 2.2 V the device is at the edge of saturation, so the driver current rises by 14 % for the same load and the mirror ratio falls from 44 to 38. The plan asks for saturation at 10 mA with 0.3 V across it at ss_cold, which this size does not give. A wider device and diode at the same ratio would lower the overdrive.
+
+3. Budget
+---------
+
+The table compares the plan's budget for the pass device with the schematic at 2.2 V and 10 mA in high range, from `signoff sim signoff/fusrail.toml ea_op --corner tt,ss_cold,ff_hot --schematic --at vdd=2.2 --at iload=1e-2 --at range=1`, with the extracted core. The mirror ratio is the load over the driver current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - Vsd (V)
+     - 0.401
+     - 0.402
+     - 0.399
+     - 0.3, saturated
+   * - Driver current (uA)
+     - 262
+     - 265
+     - 255
+     - 200
+   * - Mirror ratio
+     - 38
+     - 38
+     - 39
+     - 50
+
+The budget is missed. At 2.2 V the device is at the edge of saturation, so the driver carries about 30 % more than the plan's 200 uA. The gate buffer's ceiling margin and the accuracy row carry that extra current with margin, which is why the device was not widened.
