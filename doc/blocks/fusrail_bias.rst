@@ -30,6 +30,8 @@ With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and EN pulls PMIR, PBIAS and P
 3. Results
 ----------
 
+The regulator figures of this section (accuracy, wake-up, re-enable, start time) were taken with the first cut's EA, while the EA was being redesigned. The regulator's present figures, on the extracted core, are in the README and in doc/crossings.rst.
+
 The table gives the block's figures from the schematic. The first five rows come from `signoff sim signoff/fusrail.toml bias_block --corner tt,ss_cold,ff_hot --schematic`, with the gate loads of the EA and buffer on every output, and the sigma from the same command with `--samples 20`. The start time is the worst of the bias_start row's six cases in the whole regulator (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic`).
 
 .. list-table::

@@ -48,6 +48,8 @@ The ports are listed in the table below.
 3. Operating point
 ------------------
 
+The figures in sections 3 to 6 were taken while the bias block was being redesigned, with the first cut's bias. With the present bias the EA's tail runs 5.6 % below its ratio at tt, 11 % at ss_cold and 7.4 % at ff_hot, and the fold sources within 9 %. The regulator's present figures, on the extracted core, are in the README and in doc/crossings.rst.
+
 The table gives the EA's currents and output point at the typical corner, from the schematic, run with `signoff sim signoff/fusrail.toml ea_op --corner tt --schematic --at range=0,1 --at iload=0,1e-3,1e-2`. The plan's figures stand beside them.
 
 .. list-table::

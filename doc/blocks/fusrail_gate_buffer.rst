@@ -13,6 +13,8 @@ At full load the cap is in triode, well below its saturation voltage, so a chang
 2. Results
 ----------
 
+The figures of this section were taken with the first cut's EA, while the EA was being redesigned. The regulator's present figures, on the extracted core, are in the README and in doc/crossings.rst.
+
 The table gives the buffer's figures from the schematic. The start-up current and the ceiling margin come from the ceiling bench, the first at each corner's own input (`signoff sim signoff/fusrail.toml ceiling --corner tt,ss_cold,ff_hot --schematic --samples 0`) and the second as 3 sigma below the mean of 20 samples at 2.2 V (`signoff sim signoff/fusrail.toml ceiling --corner tt,ss_cold,ff_hot --schematic --samples 20 --at vdd=2.2`). The wake-up figures come from `signoff sim signoff/fusrail.toml wake reenable --corner tt,ss_cold,ff_hot --schematic`, in high range at 1 mA, and the in-rush is the worst of both ranges.
 
 .. list-table::
