@@ -88,9 +88,15 @@ file mkdir $copy
 foreach item {cells benches signoff} {
     file copy [file join $root $item] [file join $copy $item]
 }
-if {[catch {exec patch -p1 -d $copy -i [file join $root tests faults divider_reversed.patch]} message]} {
+
+# The configuration simulates the drawn core, so the copy takes its layout.
+file mkdir [file join $copy build]
+if {![file exists [file join $root build gds fusrail_core.gds]]} {
+    fail "divider_reversed: build/gds/fusrail_core.gds is missing; run make layout"
+} elseif {[catch {exec patch -p1 -d $copy -i [file join $root tests faults divider_reversed.patch]} message]} {
     fail "divider_reversed: the patch did not apply: $message"
 } else {
+    file copy [file join $root build gds] [file join $copy build gds]
     check_case divider_reversed $copy [file join $root build tests divider_reversed]
 }
 
