@@ -72,6 +72,31 @@ proc post::tail_means {table span columns} {
     }]
 }
 
+# Mean output over the settle window before an event, which must find the
+# regulator alive.
+proc post::settled_before {table t_event} {
+    variable settle_window
+    set times [dict get $table time]
+    set start [expr {$t_event - $settle_window}]
+    set vout  [measure::mean $times [dict get $table v(vout)] $start $t_event]
+    require_alive $vout [measure::mean $times [dict get $table imon] $start $t_event]
+    return $vout
+}
+
+# Mean output over the last settle window, which must find the regulator alive.
+proc post::settled_end {table} {
+    variable settle_window
+    lassign [tail_means $table $settle_window {v(vout) imon}] vout ibias
+    require_alive $vout $ibias "the end"
+    return $vout
+}
+
+proc post::require_bias {ibias} {
+    if {![measure::bias_alive $ibias]} {
+        error [format "bias not alive (ibias %.4g A)" $ibias]
+    }
+}
+
 # ==============================================================================
 # Benches
 # ==============================================================================
@@ -110,7 +135,6 @@ proc post::wake {} {
 }
 
 proc post::reenable {} {
-    variable settle_window
     set table  [load reenable.txt {v(vout) imon v(en) i(vin_meter)}]
     set times  [dict get $table time]
     set vout   [dict get $table v(vout)]
@@ -123,11 +147,8 @@ proc post::reenable {} {
         set t_on   [measure::cross $times $enable [expr {0.5 * $high}] rise]
         set t_fall [measure::cross $times $enable [expr {0.5 * $high}] fall $t_on]
         set t_rise [measure::cross $times $enable [expr {0.5 * $high}] rise $t_fall]
-        set start  [expr {$t_fall - $settle_window}]
-        set before [measure::mean $times $vout $start $t_fall]
-        require_alive $before [measure::mean $times [dict get $table imon] $start $t_fall]
-        lassign [tail_means $table $settle_window {v(vout) imon}] final ibias
-        require_alive $final $ibias "the end"
+        set before [settled_before $table $t_fall]
+        set final  [settled_end $table]
         figure vout_peak_v  [measure::extreme $times $vout $t_fall $end max]
         figure dip_mv       [expr {1000.0 * ($before - [measure::extreme $times $vout $t_fall $end min])}]
         figure t_recover_us [expr {1e6 * [measure::settle $times $vout $final 0.01 $t_rise]}]
@@ -160,7 +181,6 @@ proc post::accuracy {} {
 }
 
 proc post::load_step {} {
-    variable settle_window
     set table  [load load_step.txt {v(vout) imon v(loadctl)}]
     set times  [dict get $table time]
     set vout   [dict get $table v(vout)]
@@ -171,19 +191,17 @@ proc post::load_step {} {
         set first  [lindex $load 0]
         set last   [measure::extreme $times $load [lindex $times 0] [lindex $times end] max]
         set t_step [measure::cross $times $load [expr {$first + 0.01 * ($last - $first)}] rise]
-        set start  [expr {$t_step - $settle_window}]
-        set before [measure::mean $times $vout $start $t_step]
-        require_alive $before [measure::mean $times [dict get $table imon] $start $t_step]
+        set before [settled_before $table $t_step]
         set low  [measure::extreme $times $vout $t_step [lindex $times end] min]
         set high [measure::extreme $times $vout $t_step [lindex $times end] max]
         figure undershoot_mv [expr {max(0.0, 1000.0 * ($before - $low))}]
         figure overshoot_mv  [expr {max(0.0, 1000.0 * ($high - $before))}]
     }
 }
+
 # Output around a flip of RANGE. Settling is the last entry into a band of
 # range_band about the final value.
 proc post::range_change {} {
-    variable settle_window
     variable range_band
     set table [load range_change.txt {v(vout) imon v(range)}]
     set times [dict get $table time]
@@ -196,11 +214,8 @@ proc post::range_change {} {
         set last   [lindex $pin end]
         set way    [expr {$last > $first ? "rise" : "fall"}]
         set t_flip [measure::cross $times $pin [expr {0.5 * ($first + $last)}] $way]
-        set start  [expr {$t_flip - $settle_window}]
-        set before [measure::mean $times $vout $start $t_flip]
-        require_alive $before [measure::mean $times [dict get $table imon] $start $t_flip]
-        lassign [tail_means $table $settle_window {v(vout) imon}] final ibias
-        require_alive $final $ibias "the end"
+        set before [settled_before $table $t_flip]
+        set final  [settled_end $table]
         set high [measure::extreme $times $vout $t_flip $end max]
         set low  [measure::extreme $times $vout $t_flip $end min]
         figure excursion_mv [expr {1000.0 * max($high - $before, $before - $low)}]
@@ -223,10 +238,7 @@ proc post::ceiling {} {
         set low    [lindex $forced 0]
         set high   [lindex $forced end]
         set t_step [measure::cross $times $forced [expr {0.5 * ($low + $high)}] rise]
-        set ibias  [measure::mean $times [dict get $table imon] [expr {$end - $settle_window}] $end]
-        if {![measure::bias_alive $ibias]} {
-            error [format "bias not alive (ibias %.4g A)" $ibias]
-        }
+        require_bias [measure::mean $times [dict get $table imon] [expr {$end - $settle_window}] $end]
         set ipass [dict get $table ipass]
         set startup [measure::mean $times $ipass [expr {$t_step - $settle_window}] $t_step]
         set ceiling [measure::mean $times $ipass [expr {$end - $settle_window}] $end]
@@ -317,9 +329,7 @@ proc post::core_ac {} {
     set im    [dict get $table gain_im]
 
     if {![attempt {eaout_op_v ea_gain_db ea_pole_mhz} {
-        if {![measure::bias_alive [dict get $op ibias]]} {
-            error [format "bias not alive (ibias %.4g A)" [dict get $op ibias]]
-        }
+        require_bias [dict get $op ibias]
     }]} {
         return
     }
