@@ -1,0 +1,262 @@
+# ------------------------------------------------------------------------------
+# datasheet.tcl  electrical table of the datasheet from a sign-off run
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] crossings.tcl]
+
+namespace eval datasheet {
+    variable configs  {signoff/fusrail.limits.toml signoff/fusrail.toml}
+    variable run      build/signoff/fusrail
+    variable command  "signoff run signoff/fusrail.toml"
+    variable document doc/datasheet.rst
+    variable corners  {tt ss_cold ff_hot}
+    variable begin    ".. electrical table begin"
+    variable end      ".. electrical table end"
+}
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+# One CSV line as a list of fields; double quotes may hold commas.
+proc datasheet::split_csv {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line $i+1] eq "\""} {
+                    append field \"
+                    incr i
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unterminated quote in \"$line\""
+    }
+    lappend fields $field
+    return $fields
+}
+
+# Values of a spec/values.csv as a dict: row name to a list of {corner value}.
+proc datasheet::read_values {path} {
+    set lines [split [string trim [crossings::read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header \"[lindex $lines 0]\""
+    }
+    set values {}
+    set count 1
+    foreach line [lrange $lines 1 end] {
+        incr count
+        set fields [split_csv $line]
+        if {[llength $fields] != 5} {
+            error "$path line $count: [llength $fields] fields, expected 5"
+        }
+        lassign $fields name where value
+        if {![string is double -strict $value]} {
+            error "$path line $count: value \"$value\" is not a number"
+        }
+        set corner [lindex [split $where] 0]
+        if {$corner eq ""} {
+            error "$path line $count: no corner"
+        }
+        dict lappend values $name [list $corner $value]
+    }
+    if {[dict size $values] == 0} {
+        error "$path: no values"
+    }
+    return $values
+}
+
+# [[spec]] entries of the configurations as a dict by name, with about, min,
+# max, unit and stretch. Inline tables and lists are skipped.
+proc datasheet::read_specs {paths} {
+    set specs {}
+    foreach path $paths {
+        set inside 0
+        foreach line [concat [split [crossings::read_text $path] \n] {{[[end]]}}] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$inside} {
+                    if {![dict exists $current name]} {
+                        error "$path: a \[\[spec\]\] without a name"
+                    }
+                    dict set specs [dict get $current name] $current
+                }
+                set inside [expr {$line eq {[[spec]]}}]
+                set current {stretch false unit {}}
+            } elseif {$inside && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                if {[regexp {^"(.*)"$} $value -> text]} {
+                    dict set current $key $text
+                } elseif {[string is double -strict $value] || $value in {true false}} {
+                    dict set current $key $value
+                }
+            }
+        }
+    }
+    return $specs
+}
+
+# Status of each row in a spec/table.md, by its about text.
+proc datasheet::read_status {path} {
+    set status {}
+    foreach row [crossings::read_table $path] {
+        dict set status [dict get $row about] [dict get $row status]
+    }
+    return $status
+}
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+# Least, typical and greatest of a row's values over the corners. Typical is
+# the value at tt that lies nearest its limit, or farthest from the middle of
+# a two-sided limit.
+proc datasheet::summary {spec values corners} {
+    set all {}
+    set typical {}
+    foreach pair $values {
+        lassign $pair corner value
+        if {$corner ni $corners} {
+            continue
+        }
+        lappend all $value
+        if {$corner eq "tt"} {
+            lappend typical $value
+        }
+    }
+    if {[llength $all] == 0} {
+        error "[dict get $spec name]: no value at [join $corners {, }]"
+    }
+    set least    [tcl::mathfunc::min {*}$all]
+    set greatest [tcl::mathfunc::max {*}$all]
+
+    set typ ""
+    if {[llength $typical] > 0} {
+        set has_min [dict exists $spec min]
+        set has_max [dict exists $spec max]
+        if {$has_min && $has_max} {
+            set middle [expr {0.5 * ([dict get $spec min] + [dict get $spec max])}]
+            set typ [lindex $typical 0]
+            foreach value $typical {
+                if {abs($value - $middle) > abs($typ - $middle)} {
+                    set typ $value
+                }
+            }
+        } elseif {$has_min} {
+            set typ [tcl::mathfunc::min {*}$typical]
+        } else {
+            set typ [tcl::mathfunc::max {*}$typical]
+        }
+    }
+    return [list $least $typ $greatest]
+}
+
+proc datasheet::number {value} {
+    if {$value eq ""} {
+        return "--"
+    }
+    return [format %.4g $value]
+}
+
+proc datasheet::limit {spec} {
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts "min [dict get $spec min]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "max [dict get $spec max]"
+    }
+    return [join $parts ", "]
+}
+
+# ==============================================================================
+# Table
+# ==============================================================================
+
+proc datasheet::table {specs values status source} {
+    variable corners
+    set rows {}
+    dict for {name spec} $specs {
+        set about [dict get $spec about]
+        set kind [expr {[string match model* $name] ? "model" : "$source core"}]
+        if {[dict get $spec stretch]} {
+            append about " (stretch)"
+        }
+        if {![dict exists $values $name]} {
+            set state [expr {[dict exists $status [dict get $spec about]] ? [dict get $status [dict get $spec about]] : "not run"}]
+            lappend rows [list $name $about -- -- -- [dict get $spec unit] [limit $spec] "no value ($state)"]
+            continue
+        }
+        lassign [summary [dict merge $spec [list name $name]] [dict get $values $name] $corners] least typ greatest
+        set mark $kind
+        if {[dict exists $status [dict get $spec about]]} {
+            set state [dict get $status [dict get $spec about]]
+            if {![string match met* $state]} {
+                append mark ", **missed**"
+            }
+        } else {
+            error "$name: no status in the run's table"
+        }
+        lappend rows [list $name $about [number $least] [number $typ] [number $greatest] \
+                          [dict get $spec unit] [limit $spec] $mark]
+    }
+    return [crossings::rst_table "12 30 8 8 8 6 12 16" \
+                {Row Parameter Min Typ Max Unit Limit Source} $rows]
+}
+
+# Replaces the lines between the markers of a document.
+proc datasheet::splice {path text} {
+    variable begin
+    variable end
+    set lines [split [crossings::read_text $path] \n]
+    set first [lsearch -exact $lines $begin]
+    set last  [lsearch -exact $lines $end]
+    if {$first < 0 || $last < $first} {
+        error "$path: no \"$begin\" ... \"$end\" block"
+    }
+    set result [concat [lrange $lines 0 $first] [list "" [string trimright $text \n] ""] [lrange $lines $last end]]
+    set channel [open $path w]
+    puts -nonewline $channel [join $result \n]
+    close $channel
+}
+
+proc datasheet::main {} {
+    variable configs
+    variable run
+    variable command
+    variable document
+
+    set specs  [read_specs $configs]
+    set values [read_values [file join $run spec values.csv]]
+    set status [read_status [file join $run spec table.md]]
+    set source [crossings::core_netlist $run]
+    set text "Generated by ``tclsh scripts/datasheet.tcl`` from ``$command`` ($source core). Do not edit by hand.\n\n"
+    append text [table $specs $values $status $source]
+    splice $document $text
+    puts "wrote the electrical table of $document"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd [file normalize [file join [file dirname [info script]] ..]]
+    if {[catch datasheet::main message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}
