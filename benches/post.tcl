@@ -13,9 +13,10 @@ namespace eval post {
     variable psrr_frequency   1e5
     variable full_load        10e-3
     variable range_band       1e-3
+    variable event_figures    {excursion_mv shift_mv t_settle_us}
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
-                      core_ac}
+                      core_ac load_release load_onset line_step supply_ramp}
 }
 
 # ==============================================================================
@@ -24,6 +25,13 @@ namespace eval post {
 
 proc post::figure {name value} {
     puts [format "%s = %.9g" $name $value]
+}
+
+# Figures of a dict, each name prefixed.
+proc post::report {prefix figures} {
+    dict for {name value} $figures {
+        figure $prefix$name $value
+    }
 }
 
 proc post::withhold {names reason} {
@@ -89,6 +97,39 @@ proc post::settled_end {table} {
     lassign [tail_means $table $settle_window {v(vout) imon}] vout ibias
     require_alive $vout $ibias "the end"
     return $vout
+}
+
+# Start of a control's edge from one level to another, where it has moved 1 %
+# of the way.
+proc post::edge_start {times values from to {t0 {}}} {
+    set way [expr {$to > $from ? "rise" : "fall"}]
+    return [measure::cross $times $values [expr {$from + 0.01 * ($to - $from)}] $way $t0]
+}
+
+# Output around one event up to t_end, by default the end of the run. The
+# excursion is the largest distance either way from the level settled before
+# the event, and the shift and settling are taken against the level settled
+# before t_end. Settling is the last entry into a band of range_band about it.
+proc post::event {table t_event {t_end {}}} {
+    variable range_band
+    set times [dict get $table time]
+    set vout  [dict get $table v(vout)]
+
+    set before [settled_before $table $t_event]
+    if {$t_end eq ""} {
+        set t_end [lindex $times end]
+        set final [settled_end $table]
+    } else {
+        set final [settled_before $table $t_end]
+    }
+    set high [measure::extreme $times $vout $t_event $t_end max]
+    set low  [measure::extreme $times $vout $t_event $t_end min]
+    lassign [measure::window $times $vout $t_event $t_end] span_times span_vout
+
+    return [dict create \
+        excursion_mv [expr {1000.0 * max($high - $before, $before - $low)}] \
+        shift_mv     [expr {1000.0 * ($final - $before)}] \
+        t_settle_us  [expr {1e6 * [measure::settle $span_times $span_vout $final $range_band $t_event]}]]
 }
 
 proc post::require_bias {ibias} {
@@ -186,11 +227,10 @@ proc post::load_step {} {
     set vout   [dict get $table v(vout)]
     set load   [dict get $table v(loadctl)]
 
-    # the step starts where the load control has moved 1 % of its way
     attempt {undershoot_mv overshoot_mv} {
         set first  [lindex $load 0]
         set last   [measure::extreme $times $load [lindex $times 0] [lindex $times end] max]
-        set t_step [measure::cross $times $load [expr {$first + 0.01 * ($last - $first)}] rise]
+        set t_step [edge_start $times $load $first $last]
         set before [settled_before $table $t_step]
         set low  [measure::extreme $times $vout $t_step [lindex $times end] min]
         set high [measure::extreme $times $vout $t_step [lindex $times end] max]
@@ -199,28 +239,78 @@ proc post::load_step {} {
     }
 }
 
-# Output around a flip of RANGE. Settling is the last entry into a band of
-# range_band about the final value.
+# Output around a flip of RANGE, timed at the middle of the pin's edge.
 proc post::range_change {} {
-    variable range_band
+    variable event_figures
     set table [load range_change.txt {v(vout) imon v(range)}]
-    set times [dict get $table time]
-    set vout  [dict get $table v(vout)]
     set pin   [dict get $table v(range)]
-    set end   [lindex $times end]
 
-    attempt {excursion_mv shift_mv t_settle_us} {
+    attempt $event_figures {
         set first  [lindex $pin 0]
         set last   [lindex $pin end]
         set way    [expr {$last > $first ? "rise" : "fall"}]
-        set t_flip [measure::cross $times $pin [expr {0.5 * ($first + $last)}] $way]
-        set before [settled_before $table $t_flip]
-        set final  [settled_end $table]
-        set high [measure::extreme $times $vout $t_flip $end max]
-        set low  [measure::extreme $times $vout $t_flip $end min]
-        figure excursion_mv [expr {1000.0 * max($high - $before, $before - $low)}]
-        figure shift_mv     [expr {1000.0 * ($final - $before)}]
-        figure t_settle_us  [expr {1e6 * [measure::settle $times $vout $final $range_band $t_flip]}]
+        set t_flip [measure::cross [dict get $table time] $pin [expr {0.5 * ($first + $last)}] $way]
+        report "" [event $table $t_flip]
+    }
+}
+
+# Output around a change of the load from its first level to its last.
+proc post::load_change {name} {
+    variable event_figures
+    set table [load $name {v(vout) imon v(loadctl)}]
+    set load  [dict get $table v(loadctl)]
+
+    attempt $event_figures {
+        set t_change [edge_start [dict get $table time] $load [lindex $load 0] [lindex $load end]]
+        report "" [event $table $t_change]
+    }
+}
+
+proc post::load_release {} {
+    load_change load_release.txt
+}
+
+proc post::load_onset {} {
+    load_change load_onset.txt
+}
+
+# Input stepped up and, once settled, back to where it started. Each edge is
+# an event of its own, and the first settles to the level held before the
+# second.
+proc post::line_step {} {
+    variable event_figures
+    set table [load line_step.txt {v(vout) imon v(vin)}]
+    set times [dict get $table time]
+    set input [dict get $table v(vin)]
+    set rise_names [lmap name $event_figures {string cat rise_ $name}]
+    set fall_names [lmap name $event_figures {string cat fall_ $name}]
+
+    if {![attempt [concat $rise_names $fall_names] {
+        set low    [lindex $input 0]
+        set high   [measure::extreme $times $input [lindex $times 0] [lindex $times end] max]
+        set t_rise [edge_start $times $input $low $high]
+        set t_fall [edge_start $times $input $high $low $t_rise]
+    }]} {
+        return
+    }
+    attempt $rise_names {
+        report rise_ [event $table $t_rise $t_fall]
+    }
+    attempt $fall_names {
+        report fall_ [event $table $t_fall]
+    }
+}
+
+# Input ramped from zero with EN tied to it. The output must end regulated.
+proc post::supply_ramp {} {
+    set table [load supply_ramp.txt {v(vout) imon}]
+    set times [dict get $table time]
+
+    attempt vout_peak_v {
+        figure vout_peak_v [measure::extreme $times [dict get $table v(vout)] [lindex $times 0] [lindex $times end] max]
+    }
+    attempt vout_final_v {
+        figure vout_final_v [settled_end $table]
     }
 }
 

@@ -3,9 +3,14 @@
 * ------------------------------------------------------------------------------
 
 * input supply
-* A bench may ramp it (supply_start below 1) or add AC to it.
+* A bench may ramp it (supply_start below 1), add AC to it, or step it from
+* supply_level to supply_step at supply_t1 and back at supply_t2. Every edge
+* takes supply_tr.
 .param supply_start=1 supply_t0=1u supply_tr=10n supply_ac=0
-vsupply   supply  0      pwl(0 {supply_start*vdd} {supply_t0} {supply_start*vdd} {supply_t0+supply_tr} {vdd}) ac {supply_ac}
+.param supply_level={vdd} supply_step={vdd} supply_t1=1 supply_t2=2
+vsupply   supply  0      pwl(0 {supply_start*supply_level} {supply_t0} {supply_start*supply_level} {supply_t0+supply_tr} {supply_level}
++                            {supply_t1} {supply_level} {supply_t1+supply_tr} {supply_step}
++                            {supply_t2} {supply_step} {supply_t2+supply_tr} {supply_level}) ac {supply_ac}
 rsupply   supply  vin_l  0.1
 lsupply   vin_l   board  1n
 cboard    board   0      1u
