@@ -12,7 +12,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim crossings test layout layout-png pex model clean
+.PHONY: sim crossings modes test layout layout-png pex model clean
 
 # ==============================================================================
 # Design
@@ -37,6 +37,10 @@ pex: layout
 # Crossings and RANGE changes, outside CI; rewrites doc/crossings.rst
 crossings: layout
 	tclsh scripts/crossings.tcl
+
+# Load, input and ramp changes, outside CI; rewrites doc/modes.rst
+modes: layout
+	tclsh scripts/modes.tcl
 
 model:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -126,7 +126,7 @@ proc crossings::rst_table {widths header rows} {
     foreach row [linsert $rows 0 $header] {
         set first 1
         foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            append text [expr {$first ? "   * -" : "     -"}] [expr {$cell eq "" ? "" : " $cell"}] \n
             set first 0
         }
     }

@@ -1,0 +1,2 @@
+.subckt fusrail_core VIN VSS EN RANGE VREF FB EAOUT NBIAS
+.ends
