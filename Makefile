@@ -12,7 +12,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim crossings modes test layout layout-png pex model clean
+.PHONY: sim crossings modes plots test layout layout-png pex model clean
 
 # ==============================================================================
 # Design
@@ -41,6 +41,11 @@ crossings: layout
 # Load, input and ramp changes, outside CI; rewrites doc/modes.rst
 modes: layout
 	tclsh scripts/modes.tcl
+
+# Datasheet plots in doc/plots, outside CI
+plots: layout-png
+	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh scripts/plots.tcl
 
 model:
 	@echo "make $@: not built yet, see signoff/pending" >&2

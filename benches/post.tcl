@@ -475,8 +475,10 @@ proc post::main {arguments} {
     $bench
 }
 
-if {[catch {post::main $argv} message]} {
-    puts stderr "post: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {post::main $argv} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+    exit 0
 }
-exit 0
