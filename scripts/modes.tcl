@@ -2,14 +2,15 @@
 # modes.tcl  load, input and ramp changes, written to doc
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] crossings.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches post.tcl]
+source [file join $here crossings.tcl]
 
 namespace eval modes {
     variable config     benches/modes.toml
     variable corners    {tt ss_cold ff_hot}
     variable out        build/modes
     variable document   doc/modes.rst
-    variable peak_limit 1.827
     variable rerun      1
 
     # bench, then each event's figure prefix and words
@@ -21,7 +22,6 @@ namespace eval modes {
     }
     variable ramp        supply_ramp
     variable ramp_words  "Input ramp from 0 over 1 ms"
-    variable step_names  {excursion_mv shift_mv t_settle_us}
     variable ramp_names  {vout_peak_v vout_final_v}
 }
 
@@ -38,14 +38,13 @@ proc modes::benches {} {
 proc modes::figure_names {bench} {
     variable events
     variable ramp
-    variable step_names
     variable ramp_names
     if {$bench eq $ramp} {
         return $ramp_names
     }
     set names {}
     foreach {prefix words} [dict get $events $bench] {
-        foreach name $step_names {
+        foreach name $post::event_figures {
             lappend names $prefix$name
         }
     }
@@ -109,7 +108,6 @@ proc modes::rows {result} {
     variable events
     variable ramp
     variable ramp_words
-    variable peak_limit
     set bench  [dict get $result bench]
     set corner [dict get $result corner]
 
@@ -128,8 +126,8 @@ proc modes::rows {result} {
         set figures [dict get $result figures]
         if {$bench eq $ramp} {
             set peak [number $figures vout_peak_v %.4f]
-            if {[dict get $figures vout_peak_v] > $peak_limit} {
-                append peak ", **above $peak_limit V**"
+            if {[dict get $figures vout_peak_v] > $measure::vout_high} {
+                append peak ", **above $measure::vout_high V**"
             }
             lappend row "" "" "" $peak [number $figures vout_final_v %.4f]
         } else {
@@ -143,7 +141,8 @@ proc modes::rows {result} {
 }
 
 proc modes::write {results path} {
-    variable peak_limit
+    set band [format %g [expr {100.0 * $post::range_band}]]
+    set bias [format %g [expr {1e6 * $measure::ibias_least}]]
 
     set text "Mode changes\n============\n\n"
     append text "This file is written by `make modes` from fresh runs. Do not edit it by hand.\n\n"
@@ -161,9 +160,9 @@ proc modes::write {results path} {
 
     append text "2. Results\n----------\n\n"
     append text "The excursion is the largest distance of the output, either way, from the level settled before the change. "
-    append text "The shift is the settled level after the change less the level before it, and the settling time runs from the start of the edge to the last entry into 0.1 % of the level after. "
-    append text "The regulator must be alive before and after each change, with the output between 1.773 and 1.827 V and the bias current above 0.5 uA, or the run is failed. "
-    append text "For the ramp, the peak is held against $peak_limit V, and the final level is given only where the output ends regulated. "
+    append text "The shift is the settled level after the change less the level before it, and the settling time runs from the start of the edge to the last entry into $band % of the level after. "
+    append text "The regulator must be alive before and after each change, with the output between $measure::vout_low and $measure::vout_high V and the bias current above $bias uA, or the run is failed. "
+    append text "For the ramp, the peak is held against $measure::vout_high V, and the final level is given only where the output ends regulated. "
     append text "The core column gives the netlist of the core that the run simulated, read from the run folder. The gate buffer, pass device and divider are always schematic.\n\n"
     append text "The figures are given in the table below.\n\n"
 

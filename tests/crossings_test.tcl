@@ -5,23 +5,7 @@
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases crossings]
 source [file join $root scripts crossings.tcl]
-
-set failures 0
-set count 0
-
-proc check {name body expected} {
-    global failures count
-    incr count
-    if {[catch {uplevel #0 $body} result]} {
-        set result "error: $result"
-    }
-    if {![string match $expected $result]} {
-        puts "FAIL $name: got \"$result\", expected \"$expected\""
-        incr failures
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 # ==============================================================================
 # Cases
@@ -48,5 +32,4 @@ check corners_rc   {dict get [crossings::read_corners $cases/corners.toml] ff_co
 check corners_last {dict get [crossings::read_corners $cases/corners.toml] tt_hot temp} 85
 check corners_none {dict size [crossings::read_corners $cases/table_ok.md]} 0
 
-puts "$count cases: [expr {$count - $failures}] pass, $failures fail"
-exit [expr {$failures > 0}]
+finish

@@ -5,30 +5,7 @@
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases modes]
 source [file join $root scripts modes.tcl]
-
-set failures 0
-set count 0
-
-proc check {name body expected} {
-    global failures count
-    incr count
-    if {[catch {uplevel #0 $body} result]} {
-        set result "error: $result"
-    }
-    if {![string match $expected $result]} {
-        puts "FAIL $name: got \"$result\", expected \"$expected\""
-        incr failures
-    } else {
-        puts "pass $name"
-    }
-}
-
-proc read_document {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests check.tcl]
 
 # ==============================================================================
 # Cases
@@ -58,12 +35,11 @@ check rows_ramp_core  {lindex [modes::rows $ramp] 0 8} schematic
 # the whole document, written to a scratch file
 close [file tempfile document .rst]
 modes::write [list $line $release $ramp] $document
-set text [read_document $document]
+set text [crossings::read_text $document]
 file delete $document
 check write_generated {string match "*written by `make modes`*Do not edit*" $text} 1
 check write_rows      {regexp -all {\n   \* - } $text} 10
 check write_commands  {regexp -all {\n\* ``signoff sim [a-z]+``} $text} 3
 check write_failed    {string match "*- \\*\\*failed\\*\\*, *" $text} 1
 
-puts "$count cases: [expr {$count - $failures}] pass, $failures fail"
-exit [expr {$failures > 0}]
+finish
