@@ -126,7 +126,11 @@ proc crossings::rst_table {widths header rows} {
     foreach row [linsert $rows 0 $header] {
         set first 1
         foreach cell $row {
-            append text [expr {$first ? "   * -" : "     -"}] [expr {$cell eq "" ? "" : " $cell"}] \n
+            append text [expr {$first ? "   * -" : "     -"}]
+            if {$cell ne ""} {
+                append text " " $cell
+            }
+            append text \n
             set first 0
         }
     }

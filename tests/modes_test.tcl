@@ -41,5 +41,7 @@ check write_generated {string match "*written by `make modes`*Do not edit*" $tex
 check write_rows      {regexp -all {\n   \* - } $text} 10
 check write_commands  {regexp -all {\n\* ``signoff sim [a-z]+``} $text} 3
 check write_failed    {string match "*- \\*\\*failed\\*\\*, *" $text} 1
+check write_figure    {string match "*\n     - -2.93\n*" $text} 1
+check write_empty     {string match "*\n     -\n     -\n     - extracted\n*" $text} 1
 
 finish
