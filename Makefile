@@ -38,9 +38,9 @@ pex: layout
 crossings: layout
 	tclsh scripts/crossings.tcl
 
+# The script draws the core itself once the names are checked.
 model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	tclsh scripts/model.tcl $(CORNER) $(TEMP) $(RANGE)
 
 # ==============================================================================
 # Verification

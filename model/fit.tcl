@@ -1,0 +1,538 @@
+# ------------------------------------------------------------------------------
+# fit.tcl  model parameters from short block simulations
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
+namespace eval fit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # board and load points
+    variable c_out       100e-9
+    variable full_load   {lo 1e-3 hi 10e-3}
+    variable loop_points {lo {range 0 iload 1e-3} hi {range 1 iload 10e-3}}
+    variable loop_esr    0.02
+
+    # start-up current line, in VOUT, and its reference point
+    variable line_low    0.2
+    variable line_high   1.6
+    variable line_at     0.9
+    variable hold_window 2e-6
+
+    # second input of the line runs, inside the 2.2 to 3.0 V input range
+    variable vin_min     2.2
+    variable vin_max     3.0
+    variable vin_step    0.4
+
+    variable standby_vout_max 0.9
+
+    # cores that the sign-off netlist already holds
+    variable dropped {cells/fusrail_core.spice cells/fusrail_bias.spice cells/fusrail_ea.spice}
+}
+
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
+# Least-squares line through the points, as a dict of slope and intercept.
+proc fit::line {xs ys} {
+    set count [llength $xs]
+    if {[llength $ys] != $count} {
+        error "line: [llength $xs] x values and [llength $ys] y values"
+    }
+    if {$count < 2} {
+        error "line: need at least two points, got $count"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {!($sxx > 0.0)} {
+        error "line: every x value is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [dict create slope $slope intercept [expr {$mean_y - $slope * $mean_x}] count $count]
+}
+
+# Line through the points whose x lies in [low, high].
+proc fit::line_between {xs ys low high} {
+    set inside_x {}
+    set inside_y {}
+    foreach x $xs y $ys {
+        if {$x >= $low && $x <= $high} {
+            lappend inside_x $x
+            lappend inside_y $y
+        }
+    }
+    if {[llength $inside_x] < 2} {
+        error [format "line: fewer than two points from %g to %g" $low $high]
+    }
+    return [line $inside_x $inside_y]
+}
+
+# Time from the enable's half-way crossing to the current's crossing of half
+# of its level (the mean over [t0, t1]).
+proc fit::start_delay {times enable current t0 t1} {
+    set high   [measure::extreme $times $enable [lindex $times 0] [lindex $times end] max]
+    set t_en   [measure::cross $times $enable [expr {0.5 * $high}] rise]
+    set level  [measure::mean $times $current $t0 $t1]
+    if {!($level > 0.0)} {
+        error [format "start: current %g A over the hold is not positive" $level]
+    }
+    set t_half [measure::cross $times $current [expr {0.5 * $level}] rise $t_en]
+    return [dict create delay [expr {$t_half - $t_en}] level $level]
+}
+
+# Loop transconductance of a crossover f_unity into the output capacitor.
+proc fit::loop_conductance {f_unity capacitance} {
+    if {!($f_unity > 0.0) || !($capacitance > 0.0)} {
+        error [format "loop: crossover %g Hz and capacitor %g F must be positive" $f_unity $capacitance]
+    }
+    return [expr {2.0 * acos(-1.0) * $f_unity * $capacitance}]
+}
+
+# Start-up table: pass current (out of VOUT plus the divider's) against the
+# forced VOUT. The hold at 0 V ends where VOUT starts its ramp; the dropout
+# point is the mean over the last hold_window.
+proc fit::start {path r_div} {
+    variable line_low
+    variable line_high
+    variable line_at
+    variable hold_window
+    set table  [measure::read_table $path {v(forced) v(vin) v(en) ivout imon}]
+    set times  [dict get $table time]
+    set forced [dict get $table v(forced)]
+    set end    [lindex $times end]
+    if {!($r_div > 0.0)} {
+        error "start: divider resistance $r_div is not positive"
+    }
+    set current [lmap out [dict get $table ivout] vout $forced {
+        expr {$out + $vout / $r_div}
+    }]
+
+    # hold at 0 V
+    set t_ramp [measure::cross $times $forced [expr {0.1 * $line_low}] rise]
+    set hold_start [expr {$t_ramp - $hold_window}]
+    require_bias $times [dict get $table imon] $hold_start $t_ramp "the hold at 0 V"
+    set start [start_delay $times [dict get $table v(en)] $current $hold_start $t_ramp]
+
+    # line over the ramp
+    set line [line_between $forced $current $line_low $line_high]
+    if {[dict get $line count] < 10} {
+        error "start: [dict get $line count] points on the ramp, too few for a line"
+    }
+
+    # dropout point
+    set dropout_start [expr {$end - $hold_window}]
+    require_bias $times [dict get $table imon] $dropout_start $end "the dropout point"
+    set vin   [measure::mean $times [dict get $table v(vin)] $dropout_start $end]
+    set vout  [measure::mean $times $forced $dropout_start $end]
+    set ipass [measure::mean $times $current $dropout_start $end]
+    if {!($vout > $line_high && $vin > $vout && $ipass > 0.0)} {
+        error [format "start: no dropout point at the end (vin %.4g V, vout %.4g V, %.4g A)" $vin $vout $ipass]
+    }
+
+    return [dict create \
+        t_start  [dict get $start delay] \
+        i_zero   [dict get $start level] \
+        i_start  [expr {[dict get $line intercept] + [dict get $line slope] * $line_at}] \
+        di_dvout [dict get $line slope] \
+        r_on     [expr {($vin - $vout) / $ipass}] \
+        dropout  [expr {$vin - $vout}]]
+}
+
+proc fit::require_bias {times ibias t0 t1 where} {
+    set mean [measure::mean $times $ibias $t0 $t1]
+    if {![measure::bias_alive $mean]} {
+        error [format "bias not alive over %s (ibias %.4g A)" $where $mean]
+    }
+}
+
+# Operating points printed by a deck, each a line "point NAME PLOT" and then
+# "VECTOR = VALUE" lines, as a dict of NAME to a dict of vectors. Each point
+# must come from its own plot, because a failed op leaves the previous plot
+# current.
+proc fit::points {path names vectors} {
+    set points [dict create]
+    set plots {}
+    set name ""
+    foreach {count line} [measure::read_lines $path] {
+        if {[regexp {^point\s+(\S+)\s+(\S+)\s*$} $line -> name plot]} {
+            if {[dict exists $points $name]} {
+                error "$path line $count: point $name given twice"
+            }
+            if {$plot in $plots} {
+                error "$path line $count: point $name read from plot $plot again, its op failed"
+            }
+            lappend plots $plot
+            dict set points $name [dict create]
+        } elseif {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> vector text] && $name ne ""} {
+            if {[dict exists $points $name $vector]} {
+                error "$path line $count: $vector given twice for point $name"
+            }
+            dict set points $name $vector [measure::number $text "$path line $count"]
+        } else {
+            error "$path line $count: expected \"point NAME PLOT\" or \"VECTOR = VALUE\""
+        }
+    }
+    foreach name $names {
+        if {![dict exists $points $name]} {
+            error "$path: no point $name"
+        }
+        foreach vector $vectors {
+            if {![dict exists $points $name $vector]} {
+                error "$path: no $vector at point $name"
+            }
+        }
+    }
+    return $points
+}
+
+# Regulation, line, quiescent and standby figures from the operating points
+# at the fit's input and at the second input.
+proc fit::regulation {fit_path other_path r_div} {
+    variable full_load
+    variable standby_vout_max
+    set names   {lo_none lo_full hi_none hi_full}
+    set vectors {v(vout) v(vin) i(vin_meter) i(vmon)}
+    set at_fit   [points $fit_path [linsert $names end off] $vectors]
+    set at_other [points $other_path $names $vectors]
+
+    foreach {where points} [list $fit_path $at_fit $other_path $at_other] {
+        foreach name $names {
+            set vout  [dict get $points $name v(vout)]
+            set ibias [expr {-[dict get $points $name i(vmon)]}]
+            if {![measure::alive $vout $ibias]} {
+                error [format "%s: regulator not alive at %s (vout %.4g V, ibias %.4g A)" \
+                           $where $name $vout $ibias]
+            }
+        }
+    }
+
+    set result [dict create]
+    foreach range {lo hi} {
+        set none  [dict get $at_fit ${range}_none]
+        set full  [dict get $at_fit ${range}_full]
+        set other [dict get $at_other ${range}_none]
+        set vout [dict get $none v(vout)]
+        set vin  [dict get $none v(vin)]
+        set step [expr {[dict get $other v(vin)] - $vin}]
+        if {!(abs($step) > 0.0)} {
+            error "$other_path: second input equals the first ($vin V)"
+        }
+        dict set result v_reg_$range  $vout
+        dict set result r_load_$range [expr {($vout - [dict get $full v(vout)]) / [dict get $full_load $range]}]
+        dict set result k_line_$range [expr {([dict get $other v(vout)] - $vout) / $step}]
+        dict set result iq_$range     [expr {[dict get $none i(vin_meter)] - $vout / $r_div}]
+    }
+
+    set off [dict get $at_fit off]
+    if {!([dict get $off v(vout)] < $standby_vout_max)} {
+        error [format "%s: output not off with EN low (vout %.4g V)" $fit_path [dict get $off v(vout)]]
+    }
+    dict set result i_off [dict get $off i(vin_meter)]
+    return $result
+}
+
+# Divider resistance from its point: the output voltage and its source's
+# current.
+proc fit::divider {path} {
+    set point [dict get [points $path divider {v(out) i(vout)}] divider]
+    set vout    [dict get $point v(out)]
+    set isource [dict get $point i(vout)]
+    if {!($vout > 0.0 && $isource < 0.0)} {
+        error [format "%s: divider draws no current (%.4g V, %.4g A)" $path $vout $isource]
+    }
+    return [expr {$vout / -$isource}]
+}
+
+# One figure from the post script's output, which must hold "name = number"
+# lines alone.
+proc fit::post_figure {text name} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            error "post: unexpected line \"$line\""
+        }
+        dict set figures $key [measure::number $value "post: $key"]
+    }
+    if {![dict exists $figures $name]} {
+        error "post: no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Source of the core netlist from the comment ahead of its subcircuit.
+proc fit::netlist_source {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set previous ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+fusrail_core\s} $line]} {
+            if {[regexp {^\*\s*fusrail_core,\s*extracted by Magic\s*$} $previous]} {
+                return extracted
+            }
+            if {[regexp {^\*\s*fusrail_core\s*$} $previous]} {
+                return schematic
+            }
+            error "$path: cannot read the source of fusrail_core from \"$previous\""
+        }
+        set previous $line
+    }
+    error "$path: no subcircuit fusrail_core"
+}
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+# Deck text completed for a run: the sign-off header and netlist go ahead of
+# the first include (or after the title), the cores are dropped, relative includes become absolute,
+# and the parameters are appended, where the last .param wins.
+proc fit::complete {text parameters} {
+    variable root
+    variable dropped
+    set lines [split [string trimright $text] \n]
+    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
+        error "deck does not end with .end"
+    }
+
+    set result [list [lindex $lines 0]]
+    set placed 0
+    foreach line [lrange $lines 1 end-1] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [string trim $path {"'}]
+            if {!$placed} {
+                lappend result ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+                set placed 1
+            }
+            if {$path in $dropped} {
+                continue
+            }
+            if {[file pathtype $path] eq "relative"} {
+                set path [file join $root $path]
+            }
+            set line ".include $path"
+        }
+        lappend result $line
+    }
+    if {!$placed} {
+        set result [linsert $result 1 ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    }
+    dict for {name value} $parameters {
+        lappend result ".param $name=$value"
+    }
+    lappend result .end
+    return [join $result \n]\n
+}
+
+# Writes the completed deck into its own folder and runs ngspice there.
+proc fit::simulate {source folder parameters} {
+    file mkdir $folder
+    set chan [open $source r]
+    set text [read $chan]
+    close $chan
+    set deck [file join $folder [file rootname [file tail $source]].sp]
+    set chan [open $deck w]
+    puts -nonewline $chan [complete $text $parameters]
+    close $chan
+
+    set log [file join $folder [file rootname [file tail $source]].log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file tail $deck] >& $log}]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck, see $log"
+    }
+    set chan [open $log r]
+    set text [read $chan]
+    close $chan
+    foreach pattern {{(?in)^\s*error\M} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
+                     {(?i)could not find a valid} {(?i)singular matrix}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported \"[string trim $line]\" on $deck, see $log"
+        }
+    }
+    return $folder
+}
+
+# Second input of the line runs, above the first where the input range allows.
+proc fit::other_input {vin} {
+    variable vin_min
+    variable vin_max
+    variable vin_step
+    set up [expr {$vin + $vin_step}]
+    if {$up <= $vin_max + 1e-9} {
+        return $up
+    }
+    set down [expr {$vin - $vin_step}]
+    if {$down < $vin_min - 1e-9} {
+        error "no second input inside $vin_min to $vin_max V for $vin V"
+    }
+    return $down
+}
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+proc fit::svh_line {name value unit} {
+    return [format "`define %-18s %-14s // %s" $name $value $unit]
+}
+
+proc fit::write_svh {path figures context} {
+    set rule "// [string repeat - 78]"
+    set lines [list \
+        $rule \
+        "// fusrail_ldo_fit.svh  generated by model/fit.tcl, do not edit" \
+        $rule \
+        [format "// corner %s, process %s, %s C, VIN %s V" \
+             [dict get $context corner] [dict get $context process] \
+             [dict get $context temp] [dict get $context vin]] \
+        "// core netlist: [dict get $context core_text]" \
+        ""]
+
+    set numbers {
+        VIN_FIT   vin_fit   "V, input voltage of the fit"
+        T_START   t_start   "s, EN rise to pass current at half its start-up value (VOUT at 0)"
+        I_START   i_start   "A, start-up current at VIN_FIT and VOUT = 0.9 V (EA at its rail)"
+        DI_DVIN   di_dvin   "A/V, its slope with VIN"
+        DI_DVOUT  di_dvout  "A/V, its slope with VOUT"
+        R_ON      r_on      "Ohm, pass device in dropout, EA at its rail"
+        V_REG_LO  v_reg_lo  "V, regulated output, low range, no load, VIN_FIT"
+        V_REG_HI  v_reg_hi  "V, the same in high range"
+        R_LOAD_LO r_load_lo "Ohm, load regulation -dVOUT/dIload, low range"
+        R_LOAD_HI r_load_hi "Ohm, the same in high range"
+        K_LINE_LO k_line_lo "V/V, line regulation dVOUT/dVIN, low range"
+        K_LINE_HI k_line_hi "V/V, the same in high range"
+        G_LOOP_LO g_loop_lo "A/V, loop transconductance 2*pi*f_c*100 nF at 1 mA, low range"
+        G_LOOP_HI g_loop_hi "A/V, the same at 10 mA, high range"
+        R_DIV     r_div     "Ohm, feedback divider, VOUT to VSS"
+        IQ_LO     iq_lo     "A, input current at no load less the divider's, low range"
+        IQ_HI     iq_hi     "A, the same in high range"
+        I_OFF     i_off     "A, input current with EN low"
+    }
+    foreach {name key unit} $numbers {
+        set value [dict get $figures $key]
+        if {![string is double -strict $value] || abs($value) >= Inf || $value != $value} {
+            error "fit: $key is \"$value\""
+        }
+        lappend lines [svh_line FUSRAIL_$name [format %.6g $value] $unit]
+    }
+    lappend lines \
+        [svh_line FUSRAIL_CORNER "\"[dict get $context corner]\"" "corner of the fit"] \
+        [svh_line FUSRAIL_NETLIST "\"[dict get $context core]\"" "source of the core netlist: extracted or schematic"]
+
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+}
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+proc fit::setting {name} {
+    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc fit::main {} {
+    variable root
+    variable c_out
+    variable loop_points
+    variable loop_esr
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD
+                  SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        setting $name
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set vin [measure::number $::env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set vin_other [other_input $vin]
+    set core [netlist_source $::env(SIGNOFF_NETLIST)]
+    set model [file join $root model]
+
+    # divider
+    set run [simulate [file join $model fit_divider.sp] [file join $folder fit_divider] {}]
+    set r_div [divider [file join $run divider.txt]]
+
+    # start-up current at two inputs
+    set run [simulate [file join $model fit_start.sp] [file join $folder fit_start] \
+                 [dict create vdd $vin range 1]]
+    set start [start [file join $run start.txt] $r_div]
+    set run [simulate [file join $model fit_start.sp] [file join $folder fit_start_line] \
+                 [dict create vdd $vin_other range 1]]
+    set start_other [start [file join $run start.txt] $r_div]
+    set di_dvin [expr {([dict get $start_other i_start] - [dict get $start i_start])
+                       / ($vin_other - $vin)}]
+
+    # regulation at two inputs
+    set run [simulate [file join $model fit_dc.sp] [file join $folder fit_dc] [dict create vdd $vin]]
+    set run_other [simulate [file join $model fit_dc.sp] [file join $folder fit_dc_line] \
+                       [dict create vdd $vin_other]]
+    set regulation [regulation [file join $run dc.txt] [file join $run_other dc.txt] $r_div]
+
+    # loop crossover in each range
+    set loop [dict create]
+    dict for {range point} $loop_points {
+        set run [simulate [file join $root benches stability.sp] [file join $folder fit_loop_$range] \
+                     [dict merge [dict create vdd $vin esr $loop_esr] $point]]
+        set saved $::env(SIGNOFF_DIR)
+        set ::env(SIGNOFF_DIR) $run
+        set failed [catch {exec tclsh [file join $root benches post.tcl] stability 2>@1} output]
+        set ::env(SIGNOFF_DIR) $saved
+        if {$failed} {
+            error "post stability in $run: $output"
+        }
+        dict set loop $range [loop_conductance [post_figure $output f_unity_hz] $c_out]
+    }
+
+    set figures [dict merge $regulation [dict create \
+        vin_fit   $vin \
+        t_start   [dict get $start t_start] \
+        i_start   [dict get $start i_start] \
+        di_dvin   $di_dvin \
+        di_dvout  [dict get $start di_dvout] \
+        r_on      [dict get $start r_on] \
+        g_loop_lo [dict get $loop lo] \
+        g_loop_hi [dict get $loop hi] \
+        r_div     $r_div]]
+
+    set core_text [expr {$core eq "extracted" ? "extracted by Magic" : "schematic"}]
+    set context [dict create corner $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+                     temp $::env(SIGNOFF_TEMP) vin $vin core $core core_text $core_text]
+    set path [file join $folder fusrail_ldo_fit.svh]
+    write_svh $path $figures $context
+
+    foreach key [lsort [dict keys $figures]] {
+        puts [format "%-10s %.6g" $key [dict get $figures $key]]
+    }
+    puts [format "%-10s %.4g V at %.4g A" dropout [dict get $start dropout] \
+              [expr {[dict get $start dropout] / [dict get $start r_on]}]]
+    puts "fit file: $path"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {fit::main} message]} {
+        puts stderr "fit: $message"
+        exit 1
+    }
+    exit 0
+}
