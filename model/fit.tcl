@@ -275,25 +275,27 @@ proc fit::post_figure {text name} {
     return [dict get $figures $name]
 }
 
-# Source of the core netlist from the comment ahead of its subcircuit.
+# Source of the core netlist from the comment that heads its cells, ahead of
+# the children of a schematic core.
 proc fit::netlist_source {path} {
     set chan [open $path r]
     set text [read $chan]
     close $chan
-    set previous ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+fusrail_core\s} $line]} {
-            if {[regexp {^\*\s*fusrail_core,\s*extracted by Magic\s*$} $previous]} {
-                return extracted
-            }
-            if {[regexp {^\*\s*fusrail_core\s*$} $previous]} {
-                return schematic
-            }
-            error "$path: cannot read the source of fusrail_core from \"$previous\""
-        }
-        set previous $line
+    if {![regexp -nocase -line {^\s*\.subckt\s+fusrail_core\s} $text]} {
+        error "$path: no subcircuit fusrail_core"
     }
-    error "$path: no subcircuit fusrail_core"
+    set headings [regexp -all -inline -line {^\*\s*fusrail_core\M.*$} $text]
+    if {[llength $headings] != 1} {
+        error "$path: [llength $headings] comments name fusrail_core, expected one"
+    }
+    set heading [string trim [lindex $headings 0]]
+    if {[regexp {^\*\s*fusrail_core,\s*extracted by Magic$} $heading]} {
+        return extracted
+    }
+    if {[regexp {^\*\s*fusrail_core$} $heading]} {
+        return schematic
+    }
+    error "$path: cannot read the source of fusrail_core from \"$heading\""
 }
 
 # ==============================================================================
