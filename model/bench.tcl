@@ -67,12 +67,8 @@ proc bench::main {} {
     cd $root
     set folder [fit::setting SIGNOFF_DIR]
     set vin    [measure::number [fit::setting SIGNOFF_VDD] SIGNOFF_VDD]
-    set range  [parameter SIGNOFF_RANGE 1]
+    set range  [fit::start_range]
     set iload  [parameter SIGNOFF_ILOAD 1e-3]
-    if {$range ni {0 1}} {
-        error "range $range is neither 0 nor 1"
-    }
-    set range [expr {int($range)}]
     set core [fit::netlist_source [fit::setting SIGNOFF_NETLIST]]
 
     # fit

@@ -46,9 +46,7 @@ set command [list signoff sim signoff/fusrail.toml model \
     --at temp=$temp --at range=[dict get $ranges $range] \
     -j 1 --out $out]
 puts [join $command]
-if {[catch {exec {*}$command >@ stdout 2>@ stderr}]} {
-    fail "signoff sim failed"
-}
+set status [catch {exec {*}$command >@ stdout 2>@ stderr}]
 
 # ==============================================================================
 # Summary
@@ -89,3 +87,7 @@ puts [format "wake-up   %8.3f us  (model)" [dict get $figures t_wake_model_us]]
 puts [format "wake-up   %8.3f us  (%s core)" [dict get $figures t_wake_transistor_us] $core]
 puts [format "error     %8.2f %%" [dict get $figures wake_error_pct]]
 puts "fit file  $fit_file"
+
+if {$status} {
+    fail "signoff sim failed"
+}
