@@ -511,8 +511,8 @@ proc fit::main {} {
 
     # loop crossover in each range
     set loop [dict create]
-    dict for {range point} $loop_points {
-        set run [simulate [file join $root benches stability.sp] [file join $folder fit_loop_$range] \
+    dict for {loop_range point} $loop_points {
+        set run [simulate [file join $root benches stability.sp] [file join $folder fit_loop_$loop_range] \
                      [dict merge [dict create vdd $vin esr $loop_esr] $point]]
         set saved $::env(SIGNOFF_DIR)
         set ::env(SIGNOFF_DIR) $run
@@ -521,7 +521,7 @@ proc fit::main {} {
         if {$failed} {
             error "post stability in $run: $output"
         }
-        dict set loop $range [loop_conductance [post_figure $output f_unity_hz] $c_out]
+        dict set loop $loop_range [loop_conductance [post_figure $output f_unity_hz] $c_out]
     }
 
     set figures [dict merge $regulation [dict create \
