@@ -60,6 +60,17 @@ proc bench::run {what args} {
     return $output
 }
 
+# A table that covers the whole run.
+proc bench::whole_table {path columns} {
+    variable t_end
+    set table [measure::read_table $path $columns]
+    set last [lindex [dict get $table time] end]
+    if {$last < 0.99 * $t_end} {
+        error [format "%s ends at %g s, before %g s" $path $last $t_end]
+    }
+    return $table
+}
+
 proc bench::main {} {
     variable root
     variable t_end
@@ -91,18 +102,15 @@ proc bench::main {} {
     run "iverilog" iverilog -g2012 -I $folder -o $program {*}$sources
     run "vvp" vvp -n $program +range=$range +iload=$iload +vin=$vin \
         +out=$model_table +t_end=$t_end
-    measure::read_table $model_table {v(vout) i(vin) v(en)}
+    whole_table $model_table {v(vout) i(vin) v(en)}
     set model [wake_time $model_table]
 
     # transistors
     fit::simulate [file join $root benches wake.sp] $folder \
         [dict create vdd $vin range $range iload $iload]
     set transistor_table [file join $folder wake.txt]
-    set table [measure::read_table $transistor_table {v(vout) imon v(en) i(vin_meter)}]
+    set table [whole_table $transistor_table {v(vout) imon v(en) i(vin_meter)}]
     set times [dict get $table time]
-    if {[lindex $times end] < 0.99 * $t_end} {
-        error [format "transistor run ends at %g s" [lindex $times end]]
-    }
     fit::require_bias $times [dict get $table imon] [expr {[lindex $times end] - 2e-6}] \
         [lindex $times end] "the end of the transistor wake-up"
     set transistors [wake_time $transistor_table]
