@@ -9,8 +9,9 @@ fusrail fit start: pass current with the EA at its upper rail against VOUT
 
 vensrc ensrc 0 pwl(0 0 1u 0 {1u+10n} {enable*vdd})
 
-* FB held 0.2 V below VREF, so the EA sits at its upper rail
-vfbsrc fbsrc  0      1.0
+* FB follows 2/3 of VOUT, as the divider gives it during a wake-up, but stays
+* 0.2 V below VREF, so that the EA holds its upper rail at the dropout point
+bfbsrc fbsrc  0      v = min(2 * v(forced) / 3, 1.0)
 rfbsrc fbsrc  fbcore 10k
 
 * VOUT held at 0 V through the start, ramped slowly from 8 to 28 us, then
