@@ -51,6 +51,8 @@ test: layout
 	tclsh tests/tian_test.tcl
 	tclsh tests/crossings_test.tcl
 	tclsh tests/sim_test.tcl
+	tclsh tests/fit_test.tcl
+	tclsh tests/model_cli_test.tcl
 	tclsh tests/dead_test.tcl
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
