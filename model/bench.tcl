@@ -99,9 +99,11 @@ proc bench::main {} {
     }
     set program [file join $folder wake.vvp]
     set model_table [file join $folder model_wake.txt]
-    run "iverilog" iverilog -g2012 -I $folder -o $program {*}$sources
-    run "vvp" vvp -n $program +range=$range +iload=$iload +vin=$vin \
-        +out=$model_table +t_end=$t_end
+    set chan [open [file join $folder model_wake.log] w]
+    puts $chan [run "iverilog" iverilog -g2012 -I $folder -o $program {*}$sources]
+    puts $chan [run "vvp" vvp -n $program +range=$range +iload=$iload +vin=$vin \
+                    +out=$model_table +t_end=$t_end]
+    close $chan
     whole_table $model_table {v(vout) i(vin) v(en)}
     set model [wake_time $model_table]
 
