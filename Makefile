@@ -47,9 +47,9 @@ plots: layout-png
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	tclsh scripts/plots.tcl
 
+# The script draws the core itself once the names are checked.
 model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	tclsh scripts/model.tcl $(CORNER) $(TEMP) $(RANGE)
 
 # ==============================================================================
 # Verification
@@ -60,6 +60,8 @@ test: layout
 	tclsh tests/tian_test.tcl
 	tclsh tests/crossings_test.tcl
 	tclsh tests/sim_test.tcl
+	tclsh tests/fit_test.tcl
+	tclsh tests/model_cli_test.tcl
 	tclsh tests/dead_test.tcl
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
