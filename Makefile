@@ -12,7 +12,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim crossings modes plots test layout layout-png pex model clean
+.PHONY: sim crossings modes plots test layout layout-png pex model model-test clean
 
 # ==============================================================================
 # Design
@@ -44,12 +44,21 @@ modes: layout
 
 # Datasheet plots in doc/plots, outside CI
 plots: layout-png
+	$(MAKE) --no-print-directory model CORNER=tt TEMP=27 RANGE=hi
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	tclsh scripts/plots.tcl
 
 # The script draws the core itself once the names are checked.
 model:
 	tclsh scripts/model.tcl $(CORNER) $(TEMP) $(RANGE)
+
+# Testbench of the model in Icarus and Verilator, on a fresh fit at tt
+model-test:
+	$(MAKE) --no-print-directory model CORNER=tt TEMP=27 RANGE=hi
+	@fit=$$(find build/model/tt_27_hi/spec/model -name fusrail_ldo_fit.svh | head -1); \
+	test -n "$$fit" || { echo "make model-test: no fit file under build/model/tt_27_hi" >&2; exit 1; }; \
+	echo "tclsh model/test.tcl $$(dirname $$fit)"; \
+	tclsh model/test.tcl $$(dirname $$fit)
 
 # ==============================================================================
 # Verification
@@ -62,7 +71,11 @@ test: layout
 	tclsh tests/sim_test.tcl
 	tclsh tests/fit_test.tcl
 	tclsh tests/model_cli_test.tcl
+	tclsh tests/model_test.tcl
+	tclsh tests/modes_test.tcl
+	tclsh tests/datasheet_test.tcl
 	tclsh tests/dead_test.tcl
+	$(MAKE) --no-print-directory model-test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
