@@ -76,7 +76,24 @@ check splice {
     string match "*begin\n\nnew table\n\n.. electrical table end*" [crossings::read_text $copy]
 } 1
 
+# model table, each corner's own figure in its column
+set folders [datasheet::model_folders $cases/run]
+check fit_read    {datasheet::read_fit $cases/run/spec/model/ss_cold/fusrail_ldo_fit.svh} \
+    {{VIN_FIT 2.5 V} {T_START 1.7e-6 s} {I_START 26e-3 A}}
+check wake_read   {dict get [datasheet::read_wake $cases/run/spec/model/ff_hot/command.log] t_wake_transistor_us} 5.4
+check model_table_start {
+    string match "*- I_START\n     - A\n     - 0.033\n     - 0.026\n     - 0.047\n*" [datasheet::model_table $folders]
+} 1
+check model_table_wake {
+    string match "*- t_wake_model_us\n     - us\n     - 7\n     - 8.8\n     - 5.3\n*" [datasheet::model_table $folders]
+} 1
+
 # inputs that must fail
+check fit_garbled     {datasheet::read_fit $cases/bad/fit_garbled.svh}      "error: *not a number"
+check fit_no_unit     {datasheet::read_fit $cases/bad/fit_nounit.svh}       "error: *cannot read*"
+check fit_missing     {datasheet::read_fit $cases/bad/nothing.svh}          "error: *missing"
+check wake_short      {datasheet::read_wake $cases/bad/command_short.log}   "error: *no t_wake_transistor_us"
+check model_no_corner {datasheet::model_folders $cases/bad}                 "error: no model run at tt*"
 check values_garbled  {datasheet::read_values $cases/values_garbled.csv} "error: *not a number"
 check values_quote    {datasheet::read_values $cases/values_quote.csv}   "error: *unterminated quote*"
 check values_header   {datasheet::read_values $cases/values_header.csv}  "error: *unexpected header*"

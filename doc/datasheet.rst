@@ -1,0 +1,274 @@
+fusrail 1.8 V LDO hard macro, SKY130
+=====================================
+
+1. Description
+--------------
+
+fusrail is a low-dropout linear regulator for the receive front end of an optical-link chip. It delivers a regulated 1.8 V from a 2.2 to 3.0 V input and is stabilised by a 100 nF capacitor off the chip, reached through a pad and a 2 nH bond wire. It wakes from EN to within 1 % of its final output in under 20 us, so that the TIA and limiting amplifier it supplies can be powered only while a burst is expected. The RANGE pin selects a low range for loads up to 1 mA, with the least bias current, or a high range for loads up to 10 mA.
+
+The error amplifier compares the 1.2 V reference with two thirds of the output and steers a current-mode gate buffer. The buffer's NMOS driver sinks current from a diode-connected PMOS that mirrors the pass device at 1:50, so the pass current is 50 times the driver current. A series device biased from the reference current caps the driver, which sets the start-up current that charges the output capacitor. The bias is a beta multiplier with a start-up kick driven from EN, a level-sensing injector that ends once the unit current is up. Every device is a g5v0d10v5 transistor, a res_high_po resistor or a MIM capacitor of the kit.
+
+The drawn core holds the bias and the error amplifier. The gate buffer, the pass device and the feedback divider are delivered as netlists, with estimated wire loads, for placement beside the core.
+
+::
+
+    VIN ─────────┬───────────────────────────┬──────────────────┐
+                 │                           │                  │
+    EN ──▶ fusrail_bias ── NBIAS PBIAS ──┐   │ diode 1:50       │
+           beta multiplier, EN kick      │   │                  │
+    RANGE ──────────────────────────┐    ▼   ▼                  ▼
+    VREF ─(10 kOhm)─▶ + fusrail_ea ── EAOUT ─▶ fusrail_gate_buffer ── GATE ─▶ fusrail_pass
+                   ┌─▶ −  folded cascode                                          │
+                   │                                                              ▼
+                   └── FB ── fusrail_divider ◀──────────────────────────── VOUT ─▶ load, pad, 2 nH, 100 nF
+    └──── fusrail_core = fusrail_bias + fusrail_ea ────┘
+
+2. Pins
+-------
+
+The macro has the six pins listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 2.2 to 3.0 V
+     - input supply, bulk of every PMOS
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - EN
+     - input
+     - VSS or VIN
+     - high enables the regulator, low turns the pass device and the bias off
+   * - RANGE
+     - input
+     - VSS or VIN
+     - low selects the low range (0 to 1 mA), high the high range (0 to 10 mA)
+   * - VREF
+     - input
+     - 1.2 V
+     - reference, driven through 10 kOhm
+   * - VOUT
+     - output
+     - 1.8 V
+     - regulated output, to the pad and the external capacitor
+
+EN and RANGE are static pins and the macro holds no logic. A change of RANGE under load is stated in section 4.
+
+3. Operating conditions
+-----------------------
+
+Every figure of this datasheet holds under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Input voltage VIN
+     - 2.2 to 3.0 V
+     - 2.2 V at the slow corner, 3.0 V at the fast one
+   * - Junction temperature
+     - 0 to 85 C
+     -
+   * - Output capacitor
+     - 100 nF, ESR 20 to 100 mOhm
+     - off the chip, behind a pad (1.5 pF, 0.2 Ohm) and a 2 nH bond wire
+   * - Load, low range
+     - 0 to 1 mA
+     - 50 pF of front-end capacitance on the chip
+   * - Load, high range
+     - 0 to 10 mA
+     -
+   * - Reference
+     - 1.2 V through 10 kOhm
+     -
+   * - EN and RANGE drive
+     - VSS or VIN through 1 kOhm
+     -
+
+The benches hold these conditions. The input comes from a board supply through 0.1 Ohm and 1 nH onto 1 uF, and the load is an ideal current sink that folds back below 0.2 V so that a disabled output is not driven negative.
+
+4. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification and the project's own rows, each with its limit. Min and Max are the least and greatest figure over tt (2.5 V, 27 C), ss_cold (2.2 V, 0 C, high resistors and capacitors) and ff_hot (3.0 V, 85 C, low resistors and capacitors) and over the row's conditions. Typ is the figure at tt nearest the limit. The accuracy row gives the bounds of the mean plus and minus 3 sigma of 20 mismatch samples, and the ceiling row 3 sigma low of 20 samples at tt. The quiescent rows hold at tt alone, as the specification states them. Every figure comes from one run of ``signoff run signoff/fusrail.toml``, which simulates the core as extracted by Magic with the schematic gate buffer, pass device and divider. The model rows come from the real-number model, fitted at the same corner.
+
+.. electrical table begin
+.. electrical table end
+
+The stretch row on PSRR at DC is missed at every corner, because the loop gain at 10 mA limits it (about 47 dB against 60 dB). The other stretch row, the input current with EN low at 85 C, is met.
+
+The crossings of process, input, temperature and passives that CI leaves out were run once with ``make crossings`` on the extracted core. Every row is met there, except PSRR at DC, whose worst figure is 47.3 dB. The peak input current after a short EN-low pulse under 10 mA reaches 80.6 mA at ff, 0 C and 3.0 V, which the reenable_inrush row's limit of 85 mA covers. The input supply must deliver this current for about 1 us after EN returns.
+
+RANGE is a static pin. Changed under a 1 mA load, it moves the output by 19.9 to 24.7 mV from low to high range and by 8.8 to 10.8 mV back, and the output settles within 0.1 % of its new level in 1.6 us or less (``signoff sim benches/crossings.toml range_change --corner tt,ss_cold,ff_hot --at range=0,1``, extracted core).
+
+5. Mode changes
+---------------
+
+The table gives the output's excursion, the change of its settled level and the settling time for each change of load or input in the high range. They were run once, outside CI, with ``make modes`` (``signoff sim benches/modes.toml BENCH --corner C`` for each bench and corner) on the extracted core. The settling time runs from the start of the 1 us edge to the last entry within 0.1 % of the new level. doc/modes.rst holds the full record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Load release, 10 to 0.1 mA: excursion, shift, settling
+     - 9.7 mV, +9.7 mV, 1.11 us
+     - 11.5 mV, +11.5 mV, 1.16 us
+     - 9.3 mV, +9.3 mV, 1.16 us
+   * - Load step, 0 to 10 mA
+     - 12.3 mV, −12.3 mV, 0.72 us
+     - 14.1 mV, −14.1 mV, 0.82 us
+     - 14.5 mV, −14.4 mV, 0.51 us
+   * - Input step, 2.2 to 3.0 V at 10 mA
+     - 3.3 mV, +2.9 mV, 1.25 us
+     - 3.4 mV, +3.4 mV, 1.28 us
+     - 3.3 mV, +2.8 mV, 1.22 us
+   * - Input step, 3.0 to 2.2 V at 10 mA
+     - 3.6 mV, −2.9 mV, 1.22 us
+     - 4.4 mV, −3.4 mV, 1.21 us
+     - 3.6 mV, −2.8 mV, 1.23 us
+   * - Input ramp from 0 over 1 ms, EN tied to VIN, 1 mA: output peak (limit 1.827 V)
+     - 1.8066 V
+     - 1.8057 V
+     - 1.8088 V
+
+In the input ramp the output rises with the input and ends regulated, and its peak is its final level. A released load leaves no overshoot, so its excursion equals its shift.
+
+6. Typical characteristics
+--------------------------
+
+The curves below come from ``make plots``, which runs each bench afresh on the extracted core. Each plot names its run.
+
+.. figure:: plots/wake.png
+
+   Wake-up from EN at 1 us, high range, 1 mA, at tt, ss_cold and ff_hot (extracted core), with the model's wake-up at tt laid over.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase at 10 mA and at no load, high range, ESR 20 mOhm, tt (extracted core).
+
+.. figure:: plots/psrr.png
+
+   PSRR against frequency, high range, 10 mA, 2.5 V input, at the three corners (extracted core).
+
+.. figure:: plots/load_step.png
+
+   Output for a 0.1 to 10 mA load step in 1 us, high range, 2.5 V input, at the three corners (extracted core).
+
+.. figure:: plots/accuracy.png
+
+   Output error of each of 20 mismatch samples at 2.2 V input and 10 mA, at the three corners (extracted core).
+
+7. Model
+--------
+
+model/fusrail_ldo.sv is a real-number SystemVerilog model of VOUT and the input current against EN, RANGE, the load current and VIN, for the chip's own simulations. It runs in Icarus (``iverilog -g2012``) and Verilator (``--binary --timing``) with a fixed step of 10 ns and no construct of either simulator's own. Its ports are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Port
+     - Direction
+     - Type
+     - Meaning
+   * - en
+     - input
+     - logic
+     - EN pin
+   * - range
+     - input
+     - logic
+     - RANGE pin, 1 for the high range
+   * - vin
+     - input
+     - real
+     - input voltage (V)
+   * - iload
+     - input
+     - real
+     - load current drawn from VOUT (A)
+   * - vout
+     - output
+     - real
+     - output voltage (V)
+   * - iin
+     - output
+     - real
+     - input current (A)
+
+The model holds one equation for each effect. After EN rises, the pass device stays off for the bias start delay. It then charges the output with the start-up current, the buffer's ceiling times the mirror ratio, which falls linearly with VOUT and rises with VIN, less the load and the divider. The pass current is further limited by the pass device's on-resistance in dropout. Near regulation the loop takes over with a transconductance set by the loop's crossover, and the output settles on the range's regulated level with its load and line regulation. With EN low the pass device is off and VOUT decays through the divider and the load. The input current is the pass current plus the range's quiescent current, or the disabled current with EN low. C_OUT, the output capacitor, is a parameter and defaults to 100 nF.
+
+The parameters are fitted at each corner by model/fit.tcl from short block runs through the same netlists that sign-off simulates: the gate buffer and pass device with the EA at its rail and VOUT forced (start delay, start-up current and its slopes, on-resistance), operating points of the whole regulator (regulated levels, load and line regulation, quiescent and disabled current), the divider alone, and the loop gain at full load in each range. ``make model CORNER=ss TEMP=0 RANGE=hi`` fits at that corner, runs the model and the transistors' wake-up, and prints both, each marked model or extracted core. The fit file it writes, build/model/CORNER_TEMP_RANGE/.../fusrail_ldo_fit.svh, is found on the include path of the model.
+
+The table gives the fitted parameters at the three corners from ``signoff run signoff/fusrail.toml``, extracted core, and the model's wake-up against the transistors'.
+
+.. model table begin
+.. model table end
+
+The model's testbench, model/fusrail_ldo_tb.sv, checks the wake-up against its own equation, both ranges at full load within 1.5 %, a load step, EN low and high again, and 100 EN pulses over 10 ms, a record too long for the transistors. It fails on any X or NaN at VOUT. ``make model-test`` runs it in Icarus and Verilator on a fresh fit at tt.
+
+8. Layout of the core
+---------------------
+
+The core, fusrail_core, is 137.9 um by 185.7 um (25613 um²), with every port labelled on metal4 in the top cell. ``make layout`` draws it in Magic from the kit's device generators and ``make pex`` extracts it with capacitance only. The input pair is a common-centroid cross-quad with dummies, and the bias and mirror devices are interdigitated with dummies. ``signoff run signoff/fusrail_core.toml`` finds no violation in the kit's KLayout deck or Magic's full rules and an LVS match, and holds the EA's first pole into the gate buffer's driver at 0.8 MHz or more (0.94 MHz at worst, extracted). doc/blocks/fusrail_core.rst gives the arrangement and the parasitics.
+
+.. figure:: plots/fusrail_core_layout.png
+
+   Layout of fusrail_core (``make layout-png``).
+
+9. Verification summary
+-----------------------
+
+The table lists the runs behind this datasheet and what each covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Run
+     - Coverage
+   * - ``signoff run signoff/fusrail.toml``
+     - every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, the model bench, and three planted faults
+   * - ``signoff run signoff/fusrail_core.toml``
+     - DRC, LVS and extraction of the core, its EA pole row, and the layout fault
+   * - ``make test``
+     - the project's tests of its measures, scripts and model, then both sign-off runs (CI)
+   * - ``make crossings``
+     - the short benches at seven crossings of process, input, temperature and passives, and RANGE changes, outside CI (doc/crossings.rst)
+   * - ``make modes``
+     - the mode changes of section 5, outside CI (doc/modes.rst)
+   * - ``make plots``
+     - the curves of section 6, outside CI
+
+The planted faults are patches applied to a copy, each a slip a designer could make. The table gives each fault and the check that catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Caught by
+   * - Start-up injector's pull-up gated by EN in place of ENB
+     - the bias_start row
+   * - Mirror diode typed four times too wide
+     - the wake_up row on the transistors, and the model_wake_time row through the fit
+   * - Cross-quad's INP diagonal on the FB gate
+     - LVS of the core
+
+Offsets are quoted untrimmed. Output trim and a power-good flag are later parts of the specification and are not built. The gate buffer, pass device and divider are not drawn, so their wiring is estimated, and the connection from the core to them is not extracted.

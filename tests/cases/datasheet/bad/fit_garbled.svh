@@ -1,0 +1,1 @@
+`define FUSRAIL_T_START  fast  // s, delay
