@@ -12,7 +12,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim crossings modes plots test layout layout-png pex model model-test clean
+.PHONY: sim crossings modes plots test layout layout-png pex model model-test datasheet clean
 
 # ==============================================================================
 # Design
@@ -47,6 +47,11 @@ plots: layout-png
 	$(MAKE) --no-print-directory model CORNER=tt TEMP=27 RANGE=hi
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	tclsh scripts/plots.tcl
+
+# Electrical and model tables of doc/datasheet.rst, from the last
+# signoff run signoff/fusrail.toml
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # The script draws the core itself once the names are checked.
 model:

@@ -76,6 +76,23 @@ check splice {
     string match "*begin\n\nnew table\n\n.. electrical table end*" [crossings::read_text $copy]
 } 1
 
+# README table, the worst at each corner
+check corner_table_min {
+    string match "*| Loop phase margin | min 45 deg | 72.5 | 75 | 70.9 | extracted core |*" \
+        [datasheet::corner_table $specs [datasheet::read_values $cases/values_ok.csv] \
+             [datasheet::read_status $cases/table_ok.md] extracted]
+} 1
+check corner_table_two_sided {
+    string match "*| Output error | min -1.5, max 1.5 % | -0.52 | -0.62 | -- | extracted core |*" \
+        [datasheet::corner_table $specs [datasheet::read_values $cases/values_reversed.csv] \
+             [datasheet::read_status $cases/table_ok.md] extracted]
+} 1
+check corner_table_missed {
+    string match "*| 22.8 | -- | -- | extracted core, \\*\\*missed\\*\\* |*" \
+        [datasheet::corner_table [dict filter $specs key wake_up] [datasheet::read_values $cases/values_missed.csv] \
+             [datasheet::read_status $cases/table_missed.md] extracted]
+} 1
+
 # model table, each corner's own figure in its column
 set folders [datasheet::model_folders $cases/run]
 check fit_read    {datasheet::read_fit $cases/run/spec/model/ss_cold/fusrail_ldo_fit.svh} \

@@ -32,45 +32,25 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-The table gives the worst figure of each row over tt, ss_cold and ff_hot (the quiescent rows at tt alone, as the specification states them), with the corner where it falls. The extracted-core column comes from `signoff run signoff/fusrail.toml`, which simulates the core's layout as extracted by Magic with the schematic gate buffer, pass device and divider. The schematic column comes from `signoff sim signoff/fusrail.toml regulate wake stability load_step psrr quiescent bias_start standby reenable ceiling accuracy --corner tt,ss_cold,ff_hot --schematic`, the whole regulator as netlists with estimated wire loads. The accuracy and ceiling rows are 3 sigma of 20 mismatch samples. The model is not built yet.
+The table gives the worst figure of each row at tt (2.5 V, 27 C), ss_cold (2.2 V, 0 C) and ff_hot (3.0 V, 85 C), over the row's conditions, from one run of `signoff run signoff/fusrail.toml`. That run simulates the core's layout as extracted by Magic, with the schematic gate buffer, pass device and divider. The model rows come from the real-number model, fitted at the same corner from block runs on the same netlists. The accuracy row is the mean and 3 sigma of 20 mismatch samples, and the ceiling row 3 sigma low of 20 samples at tt. The quiescent rows hold at tt alone, as the specification states them. A dash marks a corner where the row is not run. [doc/datasheet.rst](doc/datasheet.rst) gives the same rows with their minimum, typical and maximum, the mode changes, the curves and the model.
 
-| Row | Limit | Schematic | Extracted core |
-|-----|-------|-----------|----------------|
-| Regulated output, 1 mA, both ranges, typical corner | at least 1.773, at most 1.827 V | 1.797 to 1.806 V at tt | 1.797 to 1.807 V at tt |
-| Regulated output, 1 mA, both ranges | at least 1.773, at most 1.827 V | 1.795 to 1.808 V | 1.795 to 1.809 V |
-| Enable to within 1 % of final, high range, 1 mA | at most 20 us | 8.622 us at ss_cold | 8.718 us at ss_cold |
-| Output error at 2.2 V input and 10 mA, mean and 3 sigma of mismatch | at least -1.5, at most 1.5 % | -0.6795 % at ss_cold | -0.6195 % at ss_cold |
-| Loop phase margin, low range, 0 to 1 mA, ESR 20 to 100 mOhm | at least 45 deg | 75.19 deg at ff_hot | 72.25 deg at ff_hot |
-| Loop phase margin, high range, 0 to 10 mA, ESR 20 to 100 mOhm | at least 45 deg | 74.89 deg at ff_hot | 70.95 deg at ff_hot |
-| Undershoot for a 0.1 to 10 mA load step in 1 us, high range, 2.5 V input | at most 100 mV | 10.14 mV at ss_cold | 10.53 mV at ss_cold |
-| PSRR at 100 kHz, high range, 10 mA, 2.5 V input | at least 25 dB | 45.83 dB at ss_cold | 45.43 dB at ss_cold |
-| Quiescent current, no load, high range | at most 120 uA | 84.31 uA at tt | 85.33 uA at tt |
-| Quiescent current, no load, low range | at most 25 uA | 19.06 uA at tt | 19.15 uA at tt |
-| Bias current at 90 % of final after enable or input is up | at most 2 us | 1.371 us at ff_hot | 0.9311 us at ff_hot |
-| Model against transistors on wake-up time, same corner | at most 15 % | not built | not built |
-| Input current with enable low, 85 C (stretch) | at most 1 uA | 0.003419 uA at ff_hot | 0.003612 uA at ff_hot |
-| PSRR at DC, high range, 10 mA, 2.5 V input (stretch) | at least 60 dB | 47.59 dB at ss_cold (missed) | 47.38 dB at ss_cold (missed) |
-| Loop gain margin to 1 GHz, high range, 10 mA, ESR 20 mOhm | at least 10 dB | 22.98 dB at ff_hot | 23.29 dB at ff_hot |
-| Enable to the last entry within 1 % of final, no load, both ranges | at most 20 us | 8.723 us at ss_cold | 8.789 us at ss_cold |
-| Output peak after EN is low for 0.2 or 2 us, high range, 10 mA | at most 1.827 V | 1.803 V at ff_hot | 1.808 V at ff_hot |
-| Peak input current during wake-up, 1 mA, both ranges | at most 60 mA | 52.26 mA at ff_hot | 53.25 mA at ff_hot |
-| Pass current ceiling over 10 mA at 1.8 V out, 2.2 V in, 3 sigma low | at least 1.5 | 1.861 at ss_cold | 2.171 at tt |
-| Pass current with the EA at its rail and VOUT at 0.9 V | at least 20, at most 60 mA | 26.65 mA at ss_cold | 26.65 mA at ss_cold |
+<!-- results table begin -->
+<!-- results table end -->
 
-All binding rows and the project's own rows are met in both columns. The stretch row on PSRR at DC is missed, because the loop gain at 10 mA limits it. The same benches were run once at the crossings of process, input, temperature and passives that CI leaves out, on the extracted core, and met every row but that stretch row (doc/crossings.rst, `make crossings`). Rows not met and parts not yet built stand in [signoff/pending](signoff/pending), which CI prints. The design review (doc/design_review.rst) gives the faults found in the plan and in the first cut, with the rows that cover them.
+All binding rows and the project's own rows are met. The stretch row on PSRR at DC is missed, because the loop gain at 10 mA limits it. The same benches were run once at the crossings of process, input, temperature and passives that CI leaves out, on the extracted core, and met every row but that stretch row (doc/crossings.rst, `make crossings`). Rows not met and parts not yet built stand in [signoff/pending](signoff/pending), which CI prints. The design review (doc/design_review.rst) gives the faults found in the plan and in the first cut, with the rows that cover them.
 
 ## 3. Set-up and test
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice, Tcl, GNU make, patch and Magic, and the sky130A PDK under `$PDK_ROOT`. `signoff` judges every figure against the locked limits in `signoff/fusrail.limits.toml`, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in the open items.
+The project needs `signoff`, the sign-off command of this machine, with ngspice, Tcl, GNU make, patch, Magic, Icarus Verilog and Verilator, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages of Tcl, make, patch, ngspice, Icarus (`iverilog`) and Verilator where they are missing, and `make plots` installs gnuplot (`gnuplot-nox`). `signoff` judges every figure against the locked limits in `signoff/fusrail.limits.toml`, and only its verdict SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in the open items.
 
 ```
 .ci/run       # installs missing packages, prints signoff/pending, runs make test
 make test     # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim CORNER=tt TEMP=27 RANGE=hi` runs the wake-up and regulation transient at one corner (tt, ss or ff), temperature (0 to 85 C) and range (hi or lo) and prints its figures. `make layout` draws the core with Magic from the kit's device generators and writes build/gds/fusrail_core.gds, and `make pex` extracts it into build/extracted/fusrail_core.spice. `make layout-png` redraws the picture of the layout in doc/plots. `make crossings` runs the short benches once at the crossings and RANGE changes under load, outside CI, and rewrites doc/crossings.rst. `make model` belongs to a part not built yet and stops with a message.
+`make sim CORNER=tt TEMP=27 RANGE=hi` runs the wake-up and regulation transient at one corner (tt, ss or ff), temperature (0 to 85 C) and range (hi or lo) and prints its figures. `make layout` draws the core with Magic from the kit's device generators and writes build/gds/fusrail_core.gds, and `make pex` extracts it into build/extracted/fusrail_core.spice. `make layout-png` redraws the picture of the layout in doc/plots. `make crossings` runs the short benches once at the crossings and RANGE changes under load, outside CI, and rewrites doc/crossings.rst. `make model CORNER=ss TEMP=0 RANGE=hi` fits the real-number model at that corner, runs it in Icarus and runs the transistors' wake-up, and prints both wake-up times, each marked model or extracted core, with the path of the fit file. `make model-test` runs the model's self-checking testbench in Icarus and Verilator on a fresh fit at tt. Outside CI, `make modes` runs the load and input changes of the datasheet and rewrites doc/modes.rst, `make plots` redraws the datasheet's curves in doc/plots from fresh runs, and `make datasheet` writes the tables of doc/datasheet.rst and the results table above from the last `signoff run signoff/fusrail.toml`.
 
-The drawn core has its own configuration, `signoff/fusrail_core.toml`, which checks DRC in both of the kit's decks, LVS against cells/fusrail_core.spice with its two children, and one row on the extracted core alone: the first pole of the EA output into the gate buffer's driver, at least 0.8 MHz in both ranges at every corner (0.94 MHz at worst). In `signoff/fusrail.toml` the core is one leaf with its layout, so every row of the regulator runs on the extracted core. Both configurations carry a planted fault: the input cross-quad's INP diagonal on the FB gate (caught by LVS), and the start-up injector's pull-up gated by EN instead of ENB (caught by the bias_start row).
+The drawn core has its own configuration, `signoff/fusrail_core.toml`, which checks DRC in both of the kit's decks, LVS against cells/fusrail_core.spice with its two children, and one row on the extracted core alone: the first pole of the EA output into the gate buffer's driver, at least 0.8 MHz in both ranges at every corner (0.94 MHz at worst). In `signoff/fusrail.toml` the core is one leaf with its layout, so every row of the regulator runs on the extracted core. The planted faults are patches that the faults check applies to a copy. The input cross-quad's INP diagonal on the FB gate is caught by LVS in the core's configuration. In the regulator's, the start-up injector's pull-up gated by EN instead of ENB is caught by the bias_start row, and the gate buffer's mirror diode typed four times too wide is caught twice, by the wake_up row on the transistors and by the model's own wake-up row through the fit.
 
 ## 4. Files
 
@@ -82,6 +62,7 @@ The project is laid out by view, as the table shows.
 | benches/ | ngspice testbenches, the shared board fixture, the Tcl measures  |
 | signoff/ | sign-off configuration, locked limits, open items                |
 | tests/   | project tests, cases written here, planted test bugs             |
-| doc/     | design review, block notes, design failure notes, layout picture |
+| model/   | real-number model, its testbench, fit script and fit decks       |
+| doc/     | datasheet, design review, block notes, failure notes, plots      |
 | layout/  | the Magic script that draws the core                             |
-| scripts/ | the Tcl behind `make sim`, the layout picture                    |
+| scripts/ | the Tcl behind the make targets, the plots' gnuplot scripts      |
