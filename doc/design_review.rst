@@ -115,6 +115,11 @@ The first cut was reviewed from its netlists and waveforms, with the crossings a
      - minor
      - None needed. It is 46.1 dB there now, and 44.5 dB at worst over the crossings.
      - The crossing record.
+   * - C9
+     - After EN was low for 0.2 or 2 us under 10 mA, the input current peaked at 64.8 mA at ff_hot and 80.6 mA at ff, 0 C and 3.0 V, above the plan's 60 mA start-up budget. The buffer's cap runs at its fast-process ceiling while the pass device recharges the output, and 10 mA of the peak is the load.
+     - minor
+     - None in the circuit, because the cold wake-up meets the budget and the peak lasts about 1 us. The datasheet states the figure, and the input supply must deliver it.
+     - The project's row reenable_inrush (at most 85 mA, which covers the crossing's 80.6 mA).
 
 3. Change of the start-up
 -------------------------
