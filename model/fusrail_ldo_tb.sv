@@ -33,6 +33,8 @@ module fusrail_ldo_tb;
     localparam real    WAKE_ERROR   = 0.05;     // wake-up against its equation
     localparam real    LOAD_ERROR   = 0.015;    // full load against V_NOMINAL
     localparam real    DECAY_ERROR  = 0.002;    // decay against the exponential
+    localparam real    LAG_SHARE    = 0.1;      // lag beyond the loop's, fraction of its largest
+    localparam real    LAG_FLOOR    = 1e-6;     // V, lag beyond the loop's, allowed at any size
     localparam integer SAMPLES      = 8192;
 
     // ==========================================================================
@@ -346,12 +348,17 @@ module fusrail_ldo_tb;
                          v_fit, dut.VIN_FIT, v_low, VIN_LOW, 1e3 * load, 100.0 * error, 100.0 * LOAD_ERROR));
     endtask
 
-    // The bound is the dip of a loop that feeds the output only G_LOOP times
-    // its error: C_OUT alone carries the added load for one time constant
-    // C_OUT / G_LOOP. The EA's gain rises below the crossover, so the circuit
-    // dips less, and the model, which passes its load at once, less again.
+    // The dip is measured against the new target, so that the static drop of
+    // load regulation is left out of it. Its bound is the dip of a loop that
+    // feeds the output only G_LOOP times its error: C_OUT alone carries the
+    // added load for one time constant C_OUT / G_LOOP. The model passes its
+    // load at once and never dips, so its loop is judged by the lag instead.
+    // The output must follow the falling target at least as closely as a loop
+    // of G_LOOP_HI that only sources current, stepped alongside as the model
+    // steps.
     task automatic check_load_step();
         real v_before, v_target, undershoot, bound, tau, t_recover, v_end;
+        real level, v_loop, g_loop, i_loop, lag, excess, allowance;
         string recovery;
         integer k, ramp_steps;
         range = 1'b1;
@@ -361,20 +368,31 @@ module fusrail_ldo_tb;
         capture(T_FINAL_NS);
         v_before = final_value();
 
+        tau        = dut.C_OUT / maximum(dut.G_LOOP_HI, 1e-30);
+        g_loop     = minimum(dut.G_LOOP_HI, dut.C_OUT / (STEP_NS * 1e-9));
+        v_loop     = v_before;
+        lag        = 0.0;
+        excess     = 0.0;
         ramp_steps = $rtoi(T_RAMP_NS / STEP_NS + 0.5);
-        count = 0;
+        count      = 0;
         for (k = 1; k <= $rtoi(T_STEP_NS / STEP_NS + 0.5); k++) begin
             if (k <= ramp_steps)
                 iload = I_STEP_FROM + (I_FULL_HI - I_STEP_FROM) * k / ramp_steps;
             step();
             trace[count] = vout;
             count++;
+
+            level  = target(1'b1, vin, iload);
+            i_loop = maximum(0.0, iload + v_loop / dut.R_DIV + g_loop * (level - v_loop));
+            v_loop = v_loop + (i_loop - iload - v_loop / dut.R_DIV) * STEP_NS * 1e-9 / dut.C_OUT;
+            lag    = maximum(lag, magnitude(v_loop - level));
+            excess = maximum(excess, vout - v_loop);
         end
 
         v_target   = target(1'b1, vin, I_FULL_HI);
-        undershoot = maximum(0.0, v_before - lowest());
-        tau        = dut.C_OUT / maximum(dut.G_LOOP_HI, 1e-30);
+        undershoot = maximum(0.0, v_target - lowest());
         bound      = (I_FULL_HI - I_STEP_FROM) * tau / dut.C_OUT;
+        allowance  = LAG_SHARE * lag + LAG_FLOOR;
         t_recover  = last_entry(v_target, BAND * v_target);
         v_end      = final_value();
         if (t_recover >= 0.0)
@@ -382,10 +400,10 @@ module fusrail_ldo_tb;
                                  t_recover * 1e-3);
         else
             recovery = $sformatf("not back within 1 %% of the %.4f V target", v_target);
-        report("load_step", undershoot <= bound && t_recover >= 0.0,
-               $sformatf("undershoot %.2f mV (bound %.2f mV, %.1f mA for %.0f ns on %.0f nF), %s, %.4f V at the end",
+        report("load_step", undershoot <= bound && excess <= allowance && t_recover >= 0.0,
+               $sformatf("undershoot below the target %.2f mV (bound %.2f mV, %.1f mA for %.0f ns on %.0f nF), at most %.3f mV behind a loop of G_LOOP_HI (bound %.3f mV, its own lag %.3f mV), %s, %.4f V at the end",
                          1e3 * undershoot, 1e3 * bound, 1e3 * (I_FULL_HI - I_STEP_FROM), tau * 1e9,
-                         dut.C_OUT * 1e9, recovery, v_end));
+                         dut.C_OUT * 1e9, 1e3 * excess, 1e3 * allowance, 1e3 * lag, recovery, v_end));
     endtask
 
     task automatic check_burst();

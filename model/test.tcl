@@ -4,14 +4,20 @@
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set checks  {wake_up en_cycle full_load_high full_load_low load_step burst no_unknown}
-set sources {model/fusrail_ldo.sv model/fusrail_ldo_tb.sv}
 set timeout 900
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh model/test.tcl FITDIR"
+# A second argument puts another model source in place of the project's, so
+# that a test can show the testbench catching a faulty model.
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh model/test.tcl FITDIR ?MODEL?"
     exit 2
 }
 set fitdir [file normalize [lindex $argv 0]]
+set model  [file join $root model fusrail_ldo.sv]
+if {[llength $argv] == 2} {
+    set model [file normalize [lindex $argv 1]]
+}
+set sources [list $model [file join $root model fusrail_ldo_tb.sv]]
 cd $root
 
 # ==============================================================================
@@ -21,6 +27,10 @@ cd $root
 set fit [file join $fitdir fusrail_ldo_fit.svh]
 if {![file isfile $fit]} {
     puts stderr "model test: no fusrail_ldo_fit.svh in $fitdir"
+    exit 1
+}
+if {![file isfile $model]} {
+    puts stderr "model test: no model source $model"
     exit 1
 }
 

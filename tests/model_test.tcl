@@ -14,9 +14,12 @@ cd $root
 
 # A case holds "run PLUSARGS", optionally "fit CASE" to take another case's
 # parameter file, and then "NAME = VALUE TOLERANCE" lines or "error compile"
-# or "error run ?PATTERN?".
+# or "error run ?PATTERN?". A testbench case holds "testbench" in place of the
+# run line, optionally "replace {OLD} {NEW}" to change the model's source, and
+# "check NAME pass|miss" lines for the verdicts of both simulators.
 proc parse_expect {path} {
-    set expect [dict create run "" fit "" figures {} error "" pattern ""]
+    set expect [dict create run "" fit "" figures {} error "" pattern "" \
+                    testbench 0 replace {} checks {}]
     set chan [open $path r]
     set lines [split [read $chan] \n]
     close $chan
@@ -30,6 +33,21 @@ proc parse_expect {path} {
         switch -- $word {
             run - fit {
                 dict set expect $word $rest
+            }
+            testbench {
+                dict set expect testbench 1
+            }
+            replace {
+                if {[catch {llength $rest} length] || $length != 2} {
+                    error "$path: replace needs {OLD} {NEW}, not \"$rest\""
+                }
+                dict set expect replace $rest
+            }
+            check {
+                if {![regexp {^(\S+)\s+(pass|miss)$} $rest -> name verdict]} {
+                    error "$path: check needs NAME pass|miss, not \"$rest\""
+                }
+                dict set expect checks $name $verdict
             }
             error {
                 set kind [lindex [regexp -inline {^\S+} $rest] 0]
@@ -47,7 +65,11 @@ proc parse_expect {path} {
             }
         }
     }
-    if {[dict get $expect run] eq ""} {
+    if {[dict get $expect testbench]} {
+        if {[dict size [dict get $expect checks]] == 0} {
+            error "$path: a testbench case needs check lines"
+        }
+    } elseif {[dict get $expect run] eq ""} {
         error "$path: no run line"
     }
     return $expect
@@ -121,6 +143,43 @@ proc compile {fitdir folder} {
     return ""
 }
 
+# Runs the testbench in both simulators, on the model changed as the case
+# says, and compares each expected verdict.
+proc run_testbench {fitdir out expect} {
+    global root
+    set arguments [list $fitdir]
+    if {[llength [dict get $expect replace]] == 2} {
+        lassign [dict get $expect replace] old new
+        set chan [open [file join $root model fusrail_ldo.sv] r]
+        set text [read $chan]
+        close $chan
+        set found [expr {([string length $text] - [string length [string map [list $old ""] $text]])
+                         / max(1, [string length $old])}]
+        if {$found != 1} {
+            error "the model holds \"$old\" $found times, expected once"
+        }
+        # the copy keeps the module's file name, which Verilator checks
+        set model [file join $out fusrail_ldo.sv]
+        set chan [open $model w]
+        puts -nonewline $chan [string map [list $old $new] $text]
+        close $chan
+        lappend arguments $model
+    }
+
+    catch {exec tclsh [file join $root model test.tcl] {*}$arguments 2>@1} output
+    dict for {check verdict} [dict get $expect checks] {
+        foreach simulator {icarus verilator} {
+            set lines [regexp -all -inline -line "^$simulator: (?:pass|miss) $check\\M.*\$" $output]
+            if {[llength $lines] != 1} {
+                error "$simulator gave [llength $lines] lines for $check, expected one: $output"
+            }
+            if {![string match "$simulator: $verdict *" [lindex $lines 0]]} {
+                error "expected $verdict: [lindex $lines 0]"
+            }
+        }
+    }
+}
+
 proc run_case {folder expect} {
     global cases build
     set name   [file tail $folder]
@@ -131,6 +190,11 @@ proc run_case {folder expect} {
     set out [file join $build $name]
     file delete -force $out
     file mkdir $out
+
+    if {[dict get $expect testbench]} {
+        run_testbench $fitdir $out $expect
+        return
+    }
 
     set message [compile $fitdir $out]
     if {[dict get $expect error] eq "compile"} {
