@@ -424,8 +424,10 @@ proc fit::write_svh {path figures context} {
         R_LOAD_HI r_load_hi "Ohm, the same in high range"
         K_LINE_LO k_line_lo "V/V, line regulation dVOUT/dVIN, low range"
         K_LINE_HI k_line_hi "V/V, the same in high range"
-        G_LOOP_LO g_loop_lo "A/V, loop transconductance 2*pi*f_c*100 nF at 1 mA, low range"
-        G_LOOP_HI g_loop_hi "A/V, the same at 10 mA, high range"
+        G_LOOP_LO g_loop_lo "A/V, loop transconductance 2*pi*f_c*100 nF at I_FIT_LO, low range"
+        G_LOOP_HI g_loop_hi "A/V, the same at I_FIT_HI, high range"
+        I_FIT_LO  i_fit_lo  "A, load of the loop fit, low range, above which G_LOOP grows as the root of the pass current"
+        I_FIT_HI  i_fit_hi  "A, the same in high range"
         R_DIV     r_div     "Ohm, feedback divider, VOUT to VSS"
         IQ_LO     iq_lo     "A, input current at no load less the divider's, low range"
         IQ_HI     iq_hi     "A, the same in high range"
@@ -535,6 +537,8 @@ proc fit::main {} {
         dropout   [dict get $start dropout] \
         g_loop_lo [dict get $loop lo] \
         g_loop_hi [dict get $loop hi] \
+        i_fit_lo  [dict get $loop_points lo iload] \
+        i_fit_hi  [dict get $loop_points hi iload] \
         r_div     $r_div]]
 
     set core_text [expr {$core eq "extracted" ? "extracted by Magic" : "schematic"}]

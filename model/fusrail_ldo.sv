@@ -26,8 +26,10 @@ module fusrail_ldo #(
     parameter real R_LOAD_HI = `FUSRAIL_R_LOAD_HI,  // Ohm
     parameter real K_LINE_LO = `FUSRAIL_K_LINE_LO,  // V/V, line regulation
     parameter real K_LINE_HI = `FUSRAIL_K_LINE_HI,  // V/V
-    parameter real G_LOOP_LO = `FUSRAIL_G_LOOP_LO,  // A/V, loop transconductance
+    parameter real G_LOOP_LO = `FUSRAIL_G_LOOP_LO,  // A/V, loop transconductance at I_FIT
     parameter real G_LOOP_HI = `FUSRAIL_G_LOOP_HI,  // A/V
+    parameter real I_FIT_LO  = `FUSRAIL_I_FIT_LO,   // A, load of the loop fit
+    parameter real I_FIT_HI  = `FUSRAIL_I_FIT_HI,   // A
 
     // divider and supply current
     parameter real R_DIV     = `FUSRAIL_R_DIV,      // Ohm, feedback divider
@@ -60,8 +62,6 @@ module fusrail_ldo #(
     localparam real DV_DQ    = (C_OUT > 0.0) ? STEP / C_OUT : 0.0;
     localparam real G_ON     = (R_ON > 0.0 && 1.0 / R_ON < G_STEP) ? 1.0 / R_ON : G_STEP;
     localparam real G_DIV    = (R_DIV > 0.0 && 1.0 / R_DIV < G_STEP) ? 1.0 / R_DIV : G_STEP;
-    localparam real G_RUN_LO = (G_LOOP_LO < G_STEP) ? G_LOOP_LO : G_STEP;
-    localparam real G_RUN_HI = (G_LOOP_HI < G_STEP) ? G_LOOP_HI : G_STEP;
 
     function automatic real minimum(input real a, input real b);
         return (a < b) ? a : b;
@@ -98,9 +98,9 @@ module fusrail_ldo #(
     end
 
     initial begin
-        if (!(STEP_NS > 0.0 && C_OUT > 0.0 && R_ON > 0.0 && R_DIV > 0.0 && T_START >= 0.0
-              && G_LOOP_LO >= 0.0 && G_LOOP_HI >= 0.0))
-            $fatal(1, "fusrail_ldo: STEP_NS, C_OUT, R_ON and R_DIV must be positive, T_START and G_LOOP not negative");
+        if (!(STEP_NS > 0.0 && C_OUT > 0.0 && R_ON > 0.0 && R_DIV > 0.0 && I_FIT_LO > 0.0 && I_FIT_HI > 0.0
+              && T_START >= 0.0 && G_LOOP_LO >= 0.0 && G_LOOP_HI >= 0.0))
+            $fatal(1, "fusrail_ldo: STEP_NS, C_OUT, R_ON, R_DIV and I_FIT must be positive, T_START and G_LOOP not negative");
         t_edge       = -1.0;
         t_rise       = 0.0;
         level_before = 1'b0;
@@ -114,8 +114,8 @@ module fusrail_ldo #(
     // ==========================================================================
 
     real now, supply, vin_shift, load_set;
-    real v_reg, r_load, k_line, g_loop, i_q;
-    real i_load, v_target, i_start, i_dropout, i_loop, i_pass;
+    real v_reg, r_load, k_line, g_fit, i_fit, i_q;
+    real g_loop, i_load, v_target, i_start, i_dropout, i_loop, i_pass;
     logic high, enabled, started;
 
     always #(STEP_NS) begin
@@ -129,9 +129,14 @@ module fusrail_ldo #(
         v_reg  = high ? V_REG_HI  : V_REG_LO;
         r_load = high ? R_LOAD_HI : R_LOAD_LO;
         k_line = high ? K_LINE_HI : K_LINE_LO;
-        g_loop = high ? G_RUN_HI  : G_RUN_LO;
+        g_fit  = high ? G_LOOP_HI : G_LOOP_LO;
+        i_fit  = high ? I_FIT_HI  : I_FIT_LO;
         i_q    = high ? IQ_HI     : IQ_LO;
 
+        // The loop's conductance grows as the root of the pass current, through
+        // the driver and the 1:50 mirror. It takes the previous step's current,
+        // so that the step stays explicit.
+        g_loop    = minimum(g_fit * $sqrt(maximum(i_pass, i_fit) / i_fit), G_STEP);             // loop conductance
         started   = enabled && (now - STEP_NS - t_rise > T_START_NS - T_ROUND_NS);              // bias start
         i_load    = load_set * minimum(1.0, maximum(vout, 0.0) / V_FOLD);                       // load
         v_target  = v_reg - r_load * i_load + k_line * vin_shift;                               // target

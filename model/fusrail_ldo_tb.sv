@@ -27,6 +27,7 @@ module fusrail_ldo_tb;
     localparam real    T_SETTLE_NS  = 50000;    // ns, least wait for a new condition
     localparam real    T_FINAL_NS   = 2000;     // ns, mean taken as the final value
     localparam real    T_OFF_NS     = 20000;    // ns, EN low in en_cycle
+    localparam real    T_EMPTY_NS   = 400000;   // ns, EN low to empty C_OUT through I_WAKE
     localparam real    T_PULSE_NS   = 50000;    // ns, burst on-time and off-time
     localparam integer PULSES       = 100;
     localparam real    BAND         = 0.01;     // settled, fraction of final
@@ -92,16 +93,39 @@ module fusrail_ldo_tb;
                             + dut.DI_DVOUT * (v - 0.9));
     endfunction
 
-    // Pass current while the EA is at its rail, and the loop's demand.
+    // Pass current while the EA is at its rail.
     function automatic real ceiling(input real supply, input real v);
         return minimum(start_current(supply, v), maximum(0.0, (supply - v) / dut.R_ON));
     endfunction
 
-    function automatic real demand(input logic high, input real supply, input real load, input real v);
-        real g_loop;
-        g_loop = high ? dut.G_LOOP_HI : dut.G_LOOP_LO;
+    // Loop conductance at a pass current, growing as its root above I_FIT.
+    function automatic real loop_conductance(input logic high, input real i_pass);
+        real i_fit;
+        i_fit = high ? dut.I_FIT_HI : dut.I_FIT_LO;
+        return (high ? dut.G_LOOP_HI : dut.G_LOOP_LO) * $sqrt(maximum(i_pass, i_fit) / i_fit);
+    endfunction
+
+    // The loop's demand with its conductance set by the pass current i_pass.
+    function automatic real demand(input logic high, input real supply, input real load, input real v,
+                                   input real i_pass);
         return folded_load(load, v) + v / dut.R_DIV
-               + g_loop * (target(high, supply, folded_load(load, v)) - v);
+               + loop_conductance(high, i_pass) * (target(high, supply, folded_load(load, v)) - v);
+    endfunction
+
+    // Pass current that equals the loop's demand at its own conductance. Above
+    // I_FIT this is a quadratic in the root of the current.
+    function automatic real loop_current(input logic high, input real supply, input real load,
+                                         input real v);
+        real i_base, error, i_fit, i_linear, b, root;
+        i_base   = folded_load(load, v) + v / dut.R_DIV;
+        error    = target(high, supply, folded_load(load, v)) - v;
+        i_fit    = high ? dut.I_FIT_HI : dut.I_FIT_LO;
+        i_linear = i_base + loop_conductance(high, 0.0) * error;
+        if (i_linear <= i_fit)
+            return i_linear;
+        b    = loop_conductance(high, 0.0) * error / $sqrt(i_fit);
+        root = 0.5 * (b + $sqrt(b * b + 4.0 * i_base));
+        return root * root;
     endfunction
 
     // Output after a span with EN low, from v_from, discharged by the load and
@@ -125,12 +149,12 @@ module fusrail_ldo_tb;
     // Wake-up time in seconds from EN with the output at v_from, or -1 if the
     // start-up current cannot charge the output. The output decays for T_START,
     // charges at the ceiling up to where the loop's demand falls below it (or
-    // to the 1 % band if that comes first), and then settles exponentially
-    // with C_OUT / G_LOOP into the band.
+    // to the 1 % band if that comes first), and then settles into the band on
+    // the loop's current.
     function automatic real wake_equation(input logic high, input real supply, input real load,
                                           input real v_from);
         localparam integer PARTS = 4000;
-        real v_final, v_band, v_begin, v_hand, dv, span, v, i_net, t_charge, g_loop, t_settle;
+        real v_final, v_band, v_begin, v_hand, dv, span, v, i_net, t_charge, t_settle;
         real gap_a, gap_b;
         logic handed;
         integer k;
@@ -138,7 +162,6 @@ module fusrail_ldo_tb;
         v_final  = target(high, supply, load);
         v_band   = (1.0 - BAND) * v_final;
         v_begin  = decay_equation(load, v_from, dut.T_START);
-        g_loop   = high ? dut.G_LOOP_HI : dut.G_LOOP_LO;
         v_hand   = v_band;
         t_charge = 0.0;
         if (v_begin >= v_band)
@@ -151,8 +174,8 @@ module fusrail_ldo_tb;
         while (!handed && k < PARTS) begin
             v     = v_begin + k * dv;
             span  = dv;
-            gap_a = ceiling(supply, v) - demand(high, supply, load, v);
-            gap_b = ceiling(supply, v + dv) - demand(high, supply, load, v + dv);
+            gap_a = ceiling(supply, v) - demand(high, supply, load, v, ceiling(supply, v));
+            gap_b = ceiling(supply, v + dv) - demand(high, supply, load, v + dv, ceiling(supply, v + dv));
             if (gap_a >= 0.0) begin
                 handed = 1'b1;
                 span   = 0.0;
@@ -172,12 +195,16 @@ module fusrail_ldo_tb;
             k++;
         end
 
-        // settle
+        // settle, midpoint rule
         t_settle = 0.0;
-        if (v_hand < v_band && g_loop > 0.0)
-            t_settle = dut.C_OUT / g_loop * $ln((v_final - v_hand) / (v_final - v_band));
-        else if (v_hand < v_band)
-            return -1.0;
+        dv       = (v_band - v_hand) / PARTS;
+        for (k = 0; k < PARTS && dv > 0.0; k++) begin
+            v     = v_hand + (k + 0.5) * dv;
+            i_net = loop_current(high, supply, load, v) - folded_load(load, v) - v / dut.R_DIV;
+            if (!(i_net > 0.0))
+                return -1.0;
+            t_settle += dut.C_OUT * dv / i_net;
+        end
         return dut.T_START + t_charge + t_settle;
     endfunction
 
@@ -278,29 +305,31 @@ module fusrail_ldo_tb;
     // Checks
     // ==========================================================================
 
-    task automatic check_wake_up();
-        real t_wake, t_equation, error;
-        range = 1'b1;
+    // EN is low for off_ns before it rises.
+    task automatic check_wake_up(input string name, input logic high, input real off_ns);
+        real v_from, t_wake, t_equation, error;
+        range = high;
         vin   = dut.VIN_FIT;
         iload = I_WAKE;
         en    = 1'b0;
-        wait_for(1000);
+        wait_for(off_ns);
+        v_from = vout;
 
         en = 1'b1;
         capture(T_WAKE_NS);
         t_wake     = last_entry(final_value(), BAND * final_value()) * 1e-9;
-        t_equation = wake_equation(1'b1, vin, iload, 0.0);
+        t_equation = wake_equation(high, vin, iload, v_from);
         error      = (t_wake >= 0.0 && t_equation > 0.0)
                      ? magnitude(t_wake - t_equation) / t_equation : 1.0;
         if (t_equation < 0.0)
-            report("wake_up", 1'b0, "the start-up current cannot charge the output, so the equation has no time");
+            report(name, 1'b0, "the start-up current cannot charge the output, so the equation has no time");
         else if (t_wake < 0.0)
-            report("wake_up", 1'b0, $sformatf("not settled %.0f us after EN, equation %.3f us",
-                                             T_WAKE_NS * 1e-3, t_equation * 1e6));
+            report(name, 1'b0, $sformatf("not settled %.0f us after EN, equation %.3f us",
+                                         T_WAKE_NS * 1e-3, t_equation * 1e6));
         else
-            report("wake_up", error <= WAKE_ERROR,
-                   $sformatf("%.3f us, equation %.3f us, error %.2f %% (bound %.0f %%)",
-                             t_wake * 1e6, t_equation * 1e6, 100.0 * error, 100.0 * WAKE_ERROR));
+            report(name, error <= WAKE_ERROR,
+                   $sformatf("%.3f us from %.3f V, equation %.3f us, error %.2f %% (bound %.0f %%)",
+                             t_wake * 1e6, v_from, t_equation * 1e6, 100.0 * error, 100.0 * WAKE_ERROR));
     endtask
 
     // Starts from the wake-up's settled output.
@@ -460,8 +489,9 @@ module fusrail_ldo_tb;
                  dut.VIN_FIT);
         #(STEP_NS / 2);
 
-        check_wake_up();
+        check_wake_up("wake_up", 1'b1, 1000);
         check_en_cycle();
+        check_wake_up("wake_up_low", 1'b0, T_EMPTY_NS);
         check_full_load("full_load_high", 1'b1, I_FULL_HI);
         check_full_load("full_load_low", 1'b0, I_FULL_LO);
         check_load_step();

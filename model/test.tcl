@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set checks  {wake_up en_cycle full_load_high full_load_low load_step burst no_unknown}
+set checks  {wake_up en_cycle wake_up_low full_load_high full_load_low load_step burst no_unknown}
 set timeout 900
 
 # A second argument puts another model source in place of the project's, so

@@ -16,8 +16,10 @@
 `define FUSRAIL_R_LOAD_HI  0.5        // Ohm, the same in high range
 `define FUSRAIL_K_LINE_LO  1.0e-3     // V/V, line regulation dVOUT/dVIN, low range
 `define FUSRAIL_K_LINE_HI  1.0e-3     // V/V, the same in high range
-`define FUSRAIL_G_LOOP_LO  0.05       // A/V, loop transconductance 2*pi*f_c*100 nF at 1 mA, low range
-`define FUSRAIL_G_LOOP_HI  0.3        // A/V, the same at 10 mA, high range
+`define FUSRAIL_G_LOOP_LO  0.05       // A/V, loop transconductance 2*pi*f_c*100 nF at I_FIT_LO, low range
+`define FUSRAIL_G_LOOP_HI  0.3        // A/V, the same at I_FIT_HI, high range
+`define FUSRAIL_I_FIT_LO   1e-3       // A, load of the loop fit, low range, above which G_LOOP grows as the root of the pass current
+`define FUSRAIL_I_FIT_HI   10e-3      // A, the same in high range
 `define FUSRAIL_R_DIV      360e3      // Ohm, feedback divider, VOUT to VSS
 `define FUSRAIL_IQ_LO      15e-6      // A, input current at no load less the divider's, low range
 `define FUSRAIL_IQ_HI      80e-6      // A, the same in high range

@@ -15,6 +15,8 @@
 `define FUSRAIL_K_LINE_LO  0          // V/V
 `define FUSRAIL_K_LINE_HI  0          // V/V
 `define FUSRAIL_G_LOOP_LO  0.05       // A/V
+`define FUSRAIL_I_FIT_LO   1e-3       // A
+`define FUSRAIL_I_FIT_HI   10e-3      // A
 `define FUSRAIL_R_DIV      360e3      // Ohm
 `define FUSRAIL_IQ_LO      15e-6      // A
 `define FUSRAIL_IQ_HI      80e-6      // A
