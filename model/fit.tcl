@@ -10,7 +10,8 @@ namespace eval fit {
     # board and load points
     variable c_out       100e-9
     variable full_load   {lo 1e-3 hi 10e-3}
-    variable loop_points {lo {range 0 iload 1e-3} hi {range 1 iload 10e-3}}
+    variable tenth_load  {lo 0.1e-3 hi 1e-3}
+    variable loop_ranges {lo 0 hi 1}
     variable loop_esr    0.02
 
     # start-up current line, in VOUT, and its reference point
@@ -158,6 +159,25 @@ proc fit::require_bias {times ibias t0 t1 where} {
     }
 }
 
+# Load regulation law v = V_REG - DV_LOAD * (i / i_full)^P_LOAD through the
+# no-load, tenth and full-load points, as a dict of dv_load and p_load. A root
+# and a linear term fit the same points with a negative resistance, which
+# makes the output rise again beyond a few times full load.
+proc fit::load_law {v_none i_tenth v_tenth i_full v_full} {
+    if {!($i_tenth > 0.0 && $i_full > $i_tenth)} {
+        error [format "load law: loads %g and %g A must rise from above zero" $i_tenth $i_full]
+    }
+    set drop_tenth [expr {$v_none - $v_tenth}]
+    set drop_full  [expr {$v_none - $v_full}]
+    if {!($drop_tenth > 0.0 && $drop_full > $drop_tenth)} {
+        error [format "load law: drops %.4g and %.4g V must be positive and grow with the load" \
+                   $drop_tenth $drop_full]
+    }
+    return [dict create \
+        dv_load $drop_full \
+        p_load  [expr {log($drop_full / $drop_tenth) / log($i_full / $i_tenth)}]]
+}
+
 # Operating points printed by a deck, each a line "point NAME PLOT" and then
 # "VECTOR = VALUE" lines, as a dict of NAME to a dict of vectors. Each point
 # must come from its own plot, because a failed op leaves the previous plot
@@ -202,8 +222,9 @@ proc fit::points {path names vectors} {
 # at the fit's input and at the second input.
 proc fit::regulation {fit_path other_path r_div} {
     variable full_load
+    variable tenth_load
     variable standby_vout_max
-    set names   {lo_none lo_full hi_none hi_full}
+    set names   {lo_none lo_tenth lo_full hi_none hi_tenth hi_full}
     set vectors {v(vout) v(vin) i(vin_meter) i(vmon)}
     set at_fit   [points $fit_path [linsert $names end off] $vectors]
     set at_other [points $other_path $names $vectors]
@@ -222,6 +243,7 @@ proc fit::regulation {fit_path other_path r_div} {
     set result [dict create]
     foreach range {lo hi} {
         set none  [dict get $at_fit ${range}_none]
+        set tenth [dict get $at_fit ${range}_tenth]
         set full  [dict get $at_fit ${range}_full]
         set other [dict get $at_other ${range}_none]
         set vout [dict get $none v(vout)]
@@ -231,7 +253,10 @@ proc fit::regulation {fit_path other_path r_div} {
             error "$other_path: second input equals the first ($vin V)"
         }
         dict set result v_reg_$range  $vout
-        dict set result r_load_$range [expr {($vout - [dict get $full v(vout)]) / [dict get $full_load $range]}]
+        set law [load_law $vout [dict get $tenth_load $range] [dict get $tenth v(vout)] \
+                     [dict get $full_load $range] [dict get $full v(vout)]]
+        dict set result dv_load_$range [dict get $law dv_load]
+        dict set result p_load_$range  [dict get $law p_load]
         dict set result k_line_$range [expr {([dict get $other v(vout)] - $vout) / $step}]
         dict set result iq_$range     [expr {[dict get $none i(vin_meter)] - $vout / $r_div}]
     }
@@ -412,26 +437,28 @@ proc fit::write_svh {path figures context} {
         ""]
 
     set numbers {
-        VIN_FIT   vin_fit   "V, input voltage of the fit"
-        T_START   t_start   "s, EN rise to pass current at half its start-up value (VOUT at 0)"
-        I_START   i_start   "A, start-up current at VIN_FIT and VOUT = 0.9 V (EA at its rail)"
-        DI_DVIN   di_dvin   "A/V, its slope with VIN"
-        DI_DVOUT  di_dvout  "A/V, its slope with VOUT"
-        R_ON      r_on      "Ohm, pass device in dropout, EA at its rail"
-        V_REG_LO  v_reg_lo  "V, regulated output, low range, no load, VIN_FIT"
-        V_REG_HI  v_reg_hi  "V, the same in high range"
-        R_LOAD_LO r_load_lo "Ohm, load regulation -dVOUT/dIload, low range"
-        R_LOAD_HI r_load_hi "Ohm, the same in high range"
-        K_LINE_LO k_line_lo "V/V, line regulation dVOUT/dVIN, low range"
-        K_LINE_HI k_line_hi "V/V, the same in high range"
-        G_LOOP_LO g_loop_lo "A/V, loop transconductance 2*pi*f_c*100 nF at I_FIT_LO, low range"
-        G_LOOP_HI g_loop_hi "A/V, the same at I_FIT_HI, high range"
-        I_FIT_LO  i_fit_lo  "A, load of the loop fit, low range, above which G_LOOP grows as the root of the pass current"
-        I_FIT_HI  i_fit_hi  "A, the same in high range"
-        R_DIV     r_div     "Ohm, feedback divider, VOUT to VSS"
-        IQ_LO     iq_lo     "A, input current at no load less the divider's, low range"
-        IQ_HI     iq_hi     "A, the same in high range"
-        I_OFF     i_off     "A, input current with EN low"
+        VIN_FIT    vin_fit    "V, input voltage of the fit"
+        T_START    t_start    "s, EN rise to pass current at half its start-up value (VOUT at 0)"
+        I_START    i_start    "A, start-up current at VIN_FIT and VOUT = 0.9 V (EA at its rail)"
+        DI_DVIN    di_dvin    "A/V, its slope with VIN"
+        DI_DVOUT   di_dvout   "A/V, its slope with VOUT"
+        R_ON       r_on       "Ohm, pass device in dropout, EA at its rail"
+        V_REG_LO   v_reg_lo   "V, regulated output, low range, no load, VIN_FIT"
+        V_REG_HI   v_reg_hi   "V, the same in high range"
+        DV_LOAD_LO dv_load_lo "V, output drop at I_FIT_LO, VOUT = V_REG - DV_LOAD*(Iload/I_FIT)^P_LOAD, low range"
+        DV_LOAD_HI dv_load_hi "V, the same in high range"
+        P_LOAD_LO  p_load_lo  "1, exponent of the load regulation law, low range"
+        P_LOAD_HI  p_load_hi  "1, the same in high range"
+        K_LINE_LO  k_line_lo  "V/V, line regulation dVOUT/dVIN, low range"
+        K_LINE_HI  k_line_hi  "V/V, the same in high range"
+        G_LOOP_LO  g_loop_lo  "A/V, loop transconductance 2*pi*f_c*100 nF at I_FIT_LO, low range"
+        G_LOOP_HI  g_loop_hi  "A/V, the same at I_FIT_HI, high range"
+        I_FIT_LO   i_fit_lo   "A, full load of the loop and load regulation fits, low range"
+        I_FIT_HI   i_fit_hi   "A, the same in high range"
+        R_DIV      r_div      "Ohm, feedback divider, VOUT to VSS"
+        IQ_LO      iq_lo      "A, input current at no load less the divider's, low range"
+        IQ_HI      iq_hi      "A, the same in high range"
+        I_OFF      i_off      "A, input current with EN low"
     }
     foreach {name key unit} $numbers {
         set value [dict get $figures $key]
@@ -479,7 +506,8 @@ proc fit::start_range {} {
 proc fit::main {} {
     variable root
     variable c_out
-    variable loop_points
+    variable full_load
+    variable loop_ranges
     variable loop_esr
     foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD
                   SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -514,9 +542,9 @@ proc fit::main {} {
 
     # loop crossover in each range
     set loop [dict create]
-    dict for {loop_range point} $loop_points {
+    dict for {loop_range range_pin} $loop_ranges {
         set run [simulate [file join $root benches stability.sp] [file join $folder fit_loop_$loop_range] \
-                     [dict merge [dict create vdd $vin esr $loop_esr] $point]]
+                     [dict create vdd $vin esr $loop_esr range $range_pin iload [dict get $full_load $loop_range]]]
         set saved $::env(SIGNOFF_DIR)
         set ::env(SIGNOFF_DIR) $run
         set failed [catch {exec tclsh [file join $root benches post.tcl] stability 2>@1} output]
@@ -537,8 +565,8 @@ proc fit::main {} {
         dropout   [dict get $start dropout] \
         g_loop_lo [dict get $loop lo] \
         g_loop_hi [dict get $loop hi] \
-        i_fit_lo  [dict get $loop_points lo iload] \
-        i_fit_hi  [dict get $loop_points hi iload] \
+        i_fit_lo  [dict get $full_load lo] \
+        i_fit_hi  [dict get $full_load hi] \
         r_div     $r_div]]
 
     set core_text [expr {$core eq "extracted" ? "extracted by Magic" : "schematic"}]

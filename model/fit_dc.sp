@@ -1,4 +1,4 @@
-fusrail fit dc: regulated output and input current at no load and full load
+fusrail fit dc: regulated output and input current at no load, a tenth of full load and full load
 * ------------------------------------------------------------------------------
 * fit_dc.sp  operating points of the closed regulator
 * ------------------------------------------------------------------------------
@@ -28,6 +28,11 @@ reset
 op
 echo "point lo_none $curplot" > dc.txt
 print v(vout) v(vin) i(vin_meter) i(vmon) >> dc.txt
+alterparam iload=0.1m
+reset
+op
+echo "point lo_tenth $curplot" >> dc.txt
+print v(vout) v(vin) i(vin_meter) i(vmon) >> dc.txt
 alterparam iload=1m
 reset
 op
@@ -40,6 +45,11 @@ alterparam iload=0
 reset
 op
 echo "point hi_none $curplot" >> dc.txt
+print v(vout) v(vin) i(vin_meter) i(vmon) >> dc.txt
+alterparam iload=1m
+reset
+op
+echo "point hi_tenth $curplot" >> dc.txt
 print v(vout) v(vin) i(vin_meter) i(vmon) >> dc.txt
 alterparam iload=10m
 reset

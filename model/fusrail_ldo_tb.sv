@@ -84,8 +84,10 @@ module fusrail_ldo_tb;
 
     function automatic real target(input logic high, input real supply, input real load);
         if (high)
-            return dut.V_REG_HI - dut.R_LOAD_HI * load + dut.K_LINE_HI * (supply - dut.VIN_FIT);
-        return dut.V_REG_LO - dut.R_LOAD_LO * load + dut.K_LINE_LO * (supply - dut.VIN_FIT);
+            return dut.V_REG_HI - dut.DV_LOAD_HI * $pow(maximum(load, 0.0) / dut.I_FIT_HI, dut.P_LOAD_HI)
+                   + dut.K_LINE_HI * (supply - dut.VIN_FIT);
+        return dut.V_REG_LO - dut.DV_LOAD_LO * $pow(maximum(load, 0.0) / dut.I_FIT_LO, dut.P_LOAD_LO)
+               + dut.K_LINE_LO * (supply - dut.VIN_FIT);
     endfunction
 
     function automatic real start_current(input real supply, input real v);

@@ -12,13 +12,15 @@
 `define FUSRAIL_R_ON       4.0        // Ohm, pass device in dropout, EA at its rail
 `define FUSRAIL_V_REG_LO   1.80       // V, regulated output, low range, no load, VIN_FIT
 `define FUSRAIL_V_REG_HI   1.80       // V, the same in high range
-`define FUSRAIL_R_LOAD_LO  0.5        // Ohm, load regulation -dVOUT/dIload, low range
-`define FUSRAIL_R_LOAD_HI  0.5        // Ohm, the same in high range
+`define FUSRAIL_DV_LOAD_LO 4e-3       // V, output drop at I_FIT_LO, VOUT = V_REG - DV_LOAD*(Iload/I_FIT)^P_LOAD, low range
+`define FUSRAIL_DV_LOAD_HI 12e-3      // V, the same in high range
+`define FUSRAIL_P_LOAD_LO  0.4        // 1, exponent of the load regulation law, low range
+`define FUSRAIL_P_LOAD_HI  0.4        // 1, the same in high range
 `define FUSRAIL_K_LINE_LO  1.0e-3     // V/V, line regulation dVOUT/dVIN, low range
 `define FUSRAIL_K_LINE_HI  1.0e-3     // V/V, the same in high range
 `define FUSRAIL_G_LOOP_LO  0.05       // A/V, loop transconductance 2*pi*f_c*100 nF at I_FIT_LO, low range
 `define FUSRAIL_G_LOOP_HI  0.3        // A/V, the same at I_FIT_HI, high range
-`define FUSRAIL_I_FIT_LO   1e-3       // A, load of the loop fit, low range, above which G_LOOP grows as the root of the pass current
+`define FUSRAIL_I_FIT_LO   1e-3       // A, full load of the loop and load regulation fits, low range
 `define FUSRAIL_I_FIT_HI   10e-3      // A, the same in high range
 `define FUSRAIL_R_DIV      360e3      // Ohm, feedback divider, VOUT to VSS
 `define FUSRAIL_IQ_LO      15e-6      // A, input current at no load less the divider's, low range

@@ -10,8 +10,10 @@
 `define FUSRAIL_R_ON       4.0        // Ohm
 `define FUSRAIL_V_REG_LO   1.7        // V
 `define FUSRAIL_V_REG_HI   1.8        // V
-`define FUSRAIL_R_LOAD_LO  4          // Ohm
-`define FUSRAIL_R_LOAD_HI  2          // Ohm
+`define FUSRAIL_DV_LOAD_LO 4e-3       // V
+`define FUSRAIL_DV_LOAD_HI 0.02       // V
+`define FUSRAIL_P_LOAD_LO  1          // 1
+`define FUSRAIL_P_LOAD_HI  1          // 1
 `define FUSRAIL_K_LINE_LO  0.02       // V/V
 `define FUSRAIL_K_LINE_HI  0.01       // V/V
 `define FUSRAIL_G_LOOP_LO  0.05       // A/V

@@ -10,8 +10,10 @@
 `define FUSRAIL_R_ON       1.0        // Ohm
 `define FUSRAIL_V_REG_LO   1.8        // V
 `define FUSRAIL_V_REG_HI   1.8        // V
-`define FUSRAIL_R_LOAD_LO  0          // Ohm
-`define FUSRAIL_R_LOAD_HI  0          // Ohm
+`define FUSRAIL_DV_LOAD_LO 0          // V
+`define FUSRAIL_DV_LOAD_HI 0          // V
+`define FUSRAIL_P_LOAD_LO  1          // 1
+`define FUSRAIL_P_LOAD_HI  1          // 1
 `define FUSRAIL_K_LINE_LO  0          // V/V
 `define FUSRAIL_K_LINE_HI  0          // V/V
 `define FUSRAIL_G_LOOP_LO  1e3        // A/V
