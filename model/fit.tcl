@@ -218,6 +218,21 @@ proc fit::points {path names vectors} {
     return $points
 }
 
+# Driver current over pass current, from the rise in input current between
+# the no-load and full-load points less the rise in pass current (the load
+# and the divider's change).
+proc fit::drive_share {none full i_full r_div} {
+    set pass_none [expr {[dict get $none v(vout)] / $r_div}]
+    set pass_full [expr {$i_full + [dict get $full v(vout)] / $r_div}]
+    set rise_pass [expr {$pass_full - $pass_none}]
+    set rise_in   [expr {[dict get $full i(vin_meter)] - [dict get $none i(vin_meter)]}]
+    set share     [expr {($rise_in - $rise_pass) / $rise_pass}]
+    if {!($share >= 0.0 && $share < 1.0)} {
+        error [format "drive: input current rises %.4g A for %.4g A of pass current" $rise_in $rise_pass]
+    }
+    return $share
+}
+
 # Regulation, line, quiescent and standby figures from the operating points
 # at the fit's input and at the second input.
 proc fit::regulation {fit_path other_path r_div} {
@@ -240,7 +255,12 @@ proc fit::regulation {fit_path other_path r_div} {
         }
     }
 
-    set result [dict create]
+    # K_DRIVE comes from the high range, whose full load gives the largest
+    # change in pass current.
+    set k_drive [drive_share [dict get $at_fit hi_none] [dict get $at_fit hi_full] \
+                     [dict get $full_load hi] $r_div]
+
+    set result [dict create k_drive $k_drive]
     foreach range {lo hi} {
         set none  [dict get $at_fit ${range}_none]
         set tenth [dict get $at_fit ${range}_tenth]
@@ -252,13 +272,13 @@ proc fit::regulation {fit_path other_path r_div} {
         if {!(abs($step) > 0.0)} {
             error "$other_path: second input equals the first ($vin V)"
         }
-        dict set result v_reg_$range  $vout
+        dict set result v_reg_$range   $vout
         set law [load_law $vout [dict get $tenth_load $range] [dict get $tenth v(vout)] \
                      [dict get $full_load $range] [dict get $full v(vout)]]
         dict set result dv_load_$range [dict get $law dv_load]
         dict set result p_load_$range  [dict get $law p_load]
-        dict set result k_line_$range [expr {([dict get $other v(vout)] - $vout) / $step}]
-        dict set result iq_$range     [expr {[dict get $none i(vin_meter)] - $vout / $r_div}]
+        dict set result k_line_$range  [expr {([dict get $other v(vout)] - $vout) / $step}]
+        dict set result iq_$range      [expr {[dict get $none i(vin_meter)] - (1.0 + $k_drive) * $vout / $r_div}]
     }
 
     set off [dict get $at_fit off]
@@ -456,7 +476,8 @@ proc fit::write_svh {path figures context} {
         I_FIT_LO   i_fit_lo   "A, full load of the loop and load regulation fits, low range"
         I_FIT_HI   i_fit_hi   "A, the same in high range"
         R_DIV      r_div      "Ohm, feedback divider, VOUT to VSS"
-        IQ_LO      iq_lo      "A, input current at no load less the divider's, low range"
+        K_DRIVE    k_drive    "A/A, driver current over pass current, IIN = IPASS*(1 + K_DRIVE) + IQ"
+        IQ_LO      iq_lo      "A, input current at no load less (1 + K_DRIVE) times the divider's, low range"
         IQ_HI      iq_hi      "A, the same in high range"
         I_OFF      i_off      "A, input current with EN low"
     }

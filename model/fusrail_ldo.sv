@@ -35,6 +35,7 @@ module fusrail_ldo #(
 
     // divider and supply current
     parameter real R_DIV      = `FUSRAIL_R_DIV,        // Ohm, feedback divider
+    parameter real K_DRIVE    = `FUSRAIL_K_DRIVE,      // A/A, driver current over pass current
     parameter real IQ_LO      = `FUSRAIL_IQ_LO,        // A, quiescent current less the divider's
     parameter real IQ_HI      = `FUSRAIL_IQ_HI,        // A
     parameter real I_OFF      = `FUSRAIL_I_OFF         // A, input current with EN low
@@ -148,7 +149,7 @@ module fusrail_ldo #(
         i_dropout = maximum(0.0, (supply - vout) * G_ON);                                       // dropout
         i_loop    = i_load + vout * G_DIV + g_loop * (v_target - vout);                         // loop
         i_pass    = started ? minimum(minimum(maximum(i_loop, 0.0), i_start), i_dropout) : 0.0; // pass current
-        iin       = i_pass + (enabled ? i_q : I_OFF);                                           // quiescent current
+        iin       = i_pass * (1.0 + K_DRIVE) + (enabled ? i_q : I_OFF);                         // input current
         vout      = vout + (i_pass - i_load - vout * G_DIV) * DV_DQ;                            // output
     end
 

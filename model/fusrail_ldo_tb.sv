@@ -464,7 +464,7 @@ module fusrail_ldo_tb;
             wait_for(T_PULSE_NS);
         end
 
-        limit = maximum(ceiling(vin, 0.0), ceiling(vin, vin)) + dut.IQ_HI;
+        limit = maximum(ceiling(vin, 0.0), ceiling(vin, vin)) * (1.0 + dut.K_DRIVE) + dut.IQ_HI;
         if (late == 0) begin
             report("burst", finite(iin_peak) != 0.0 && iin_peak <= limit,
                    $sformatf("%0d of %0d on-times end within 1 %% of %.4f V, worst %.4f V; input current peak %.2f mA (start-up ceiling %.2f mA)",

@@ -23,7 +23,8 @@
 `define FUSRAIL_I_FIT_LO   1e-3       // A, full load of the loop and load regulation fits, low range
 `define FUSRAIL_I_FIT_HI   10e-3      // A, the same in high range
 `define FUSRAIL_R_DIV      360e3      // Ohm, feedback divider, VOUT to VSS
-`define FUSRAIL_IQ_LO      15e-6      // A, input current at no load less the divider's, low range
+`define FUSRAIL_K_DRIVE    0.02       // A/A, driver current over pass current, IIN = IPASS*(1 + K_DRIVE) + IQ
+`define FUSRAIL_IQ_LO      15e-6      // A, input current at no load less (1 + K_DRIVE) times the divider's, low range
 `define FUSRAIL_IQ_HI      80e-6      // A, the same in high range
 `define FUSRAIL_I_OFF      4e-9       // A, input current with EN low
 `define FUSRAIL_CORNER     "none"     // corner of the fit

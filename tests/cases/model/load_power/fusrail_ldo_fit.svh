@@ -21,6 +21,7 @@
 `define FUSRAIL_I_FIT_LO   1e-3       // A
 `define FUSRAIL_I_FIT_HI   10e-3      // A
 `define FUSRAIL_R_DIV      360e3      // Ohm
+`define FUSRAIL_K_DRIVE    0          // A/A
 `define FUSRAIL_IQ_LO      15e-6      // A
 `define FUSRAIL_IQ_HI      80e-6      // A
 `define FUSRAIL_I_OFF      1e-6       // A

@@ -1,0 +1,29 @@
+// ------------------------------------------------------------------------------
+// fusrail_ldo_fit.svh  driver current in proportion to the pass current
+// ------------------------------------------------------------------------------
+
+`define FUSRAIL_VIN_FIT    2.2        // V
+`define FUSRAIL_T_START    1e-6       // s
+`define FUSRAIL_I_START    25e-3      // A
+`define FUSRAIL_DI_DVIN    0          // A/V
+`define FUSRAIL_DI_DVOUT   0          // A/V
+`define FUSRAIL_R_ON       4.0        // Ohm
+`define FUSRAIL_V_REG_LO   1.7        // V
+`define FUSRAIL_V_REG_HI   1.8        // V
+`define FUSRAIL_DV_LOAD_LO 4e-3       // V
+`define FUSRAIL_DV_LOAD_HI 0.02       // V
+`define FUSRAIL_P_LOAD_LO  1          // 1
+`define FUSRAIL_P_LOAD_HI  1          // 1
+`define FUSRAIL_K_LINE_LO  0.02       // V/V
+`define FUSRAIL_K_LINE_HI  0.01       // V/V
+`define FUSRAIL_G_LOOP_LO  0.05       // A/V
+`define FUSRAIL_G_LOOP_HI  0.3        // A/V
+`define FUSRAIL_I_FIT_LO   1e-3       // A
+`define FUSRAIL_I_FIT_HI   10e-3      // A
+`define FUSRAIL_R_DIV      360e3      // Ohm
+`define FUSRAIL_K_DRIVE    0.05       // A/A
+`define FUSRAIL_IQ_LO      15e-6      // A
+`define FUSRAIL_IQ_HI      80e-6      // A
+`define FUSRAIL_I_OFF      1e-6       // A
+`define FUSRAIL_CORNER     "none"     // corner of the fit
+`define FUSRAIL_NETLIST    "none"     // source of the core netlist
