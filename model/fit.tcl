@@ -160,9 +160,10 @@ proc fit::require_bias {times ibias t0 t1 where} {
 }
 
 # Load regulation law v = V_REG - DV_LOAD * (i / i_full)^P_LOAD through the
-# no-load, tenth and full-load points, as a dict of dv_load and p_load. A root
-# and a linear term fit the same points with a negative resistance, which
-# makes the output rise again beyond a few times full load.
+# no-load, tenth and full-load points, as a dict of dv_load and p_load. On
+# this regulator a root and a linear term fit the same points only with a
+# negative resistance, which makes the output rise again past a few times
+# full load.
 proc fit::load_law {v_none i_tenth v_tenth i_full v_full} {
     if {!($i_tenth > 0.0 && $i_full > $i_tenth)} {
         error [format "load law: loads %g and %g A must rise from above zero" $i_tenth $i_full]

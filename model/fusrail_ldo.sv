@@ -36,7 +36,7 @@ module fusrail_ldo #(
     // divider and supply current
     parameter real R_DIV      = `FUSRAIL_R_DIV,        // Ohm, feedback divider
     parameter real K_DRIVE    = `FUSRAIL_K_DRIVE,      // A/A, driver current over pass current
-    parameter real IQ_LO      = `FUSRAIL_IQ_LO,        // A, quiescent current less the divider's
+    parameter real IQ_LO      = `FUSRAIL_IQ_LO,        // A, input current at no load less the pass current's
     parameter real IQ_HI      = `FUSRAIL_IQ_HI,        // A
     parameter real I_OFF      = `FUSRAIL_I_OFF         // A, input current with EN low
 ) (
