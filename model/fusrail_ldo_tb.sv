@@ -27,12 +27,15 @@ module fusrail_ldo_tb;
     localparam real    T_SETTLE_NS  = 50000;    // ns, least wait for a new condition
     localparam real    T_FINAL_NS   = 2000;     // ns, mean taken as the final value
     localparam real    T_OFF_NS     = 20000;    // ns, EN low in en_cycle
+    localparam real    T_EMPTY_NS   = 400000;   // ns, EN low to empty C_OUT through I_WAKE
     localparam real    T_PULSE_NS   = 50000;    // ns, burst on-time and off-time
     localparam integer PULSES       = 100;
     localparam real    BAND         = 0.01;     // settled, fraction of final
     localparam real    WAKE_ERROR   = 0.05;     // wake-up against its equation
     localparam real    LOAD_ERROR   = 0.015;    // full load against V_NOMINAL
     localparam real    DECAY_ERROR  = 0.002;    // decay against the exponential
+    localparam real    LAG_SHARE    = 0.1;      // lag beyond the loop's, fraction of its largest
+    localparam real    LAG_FLOOR    = 1e-6;     // V, lag beyond the loop's, allowed at any size
     localparam integer SAMPLES      = 8192;
 
     // ==========================================================================
@@ -81,8 +84,10 @@ module fusrail_ldo_tb;
 
     function automatic real target(input logic high, input real supply, input real load);
         if (high)
-            return dut.V_REG_HI - dut.R_LOAD_HI * load + dut.K_LINE_HI * (supply - dut.VIN_FIT);
-        return dut.V_REG_LO - dut.R_LOAD_LO * load + dut.K_LINE_LO * (supply - dut.VIN_FIT);
+            return dut.V_REG_HI - dut.DV_LOAD_HI * $pow(maximum(load, 0.0) / dut.I_FIT_HI, dut.P_LOAD_HI)
+                   + dut.K_LINE_HI * (supply - dut.VIN_FIT);
+        return dut.V_REG_LO - dut.DV_LOAD_LO * $pow(maximum(load, 0.0) / dut.I_FIT_LO, dut.P_LOAD_LO)
+               + dut.K_LINE_LO * (supply - dut.VIN_FIT);
     endfunction
 
     function automatic real start_current(input real supply, input real v);
@@ -90,16 +95,39 @@ module fusrail_ldo_tb;
                             + dut.DI_DVOUT * (v - 0.9));
     endfunction
 
-    // Pass current while the EA is at its rail, and the loop's demand.
+    // Pass current while the EA is at its rail.
     function automatic real ceiling(input real supply, input real v);
         return minimum(start_current(supply, v), maximum(0.0, (supply - v) / dut.R_ON));
     endfunction
 
-    function automatic real demand(input logic high, input real supply, input real load, input real v);
-        real g_loop;
-        g_loop = high ? dut.G_LOOP_HI : dut.G_LOOP_LO;
+    // Loop conductance at a pass current, growing as its root above I_FIT.
+    function automatic real loop_conductance(input logic high, input real i_pass);
+        real i_fit;
+        i_fit = high ? dut.I_FIT_HI : dut.I_FIT_LO;
+        return (high ? dut.G_LOOP_HI : dut.G_LOOP_LO) * $sqrt(maximum(i_pass, i_fit) / i_fit);
+    endfunction
+
+    // The loop's demand with its conductance set by the pass current i_pass.
+    function automatic real demand(input logic high, input real supply, input real load, input real v,
+                                   input real i_pass);
         return folded_load(load, v) + v / dut.R_DIV
-               + g_loop * (target(high, supply, folded_load(load, v)) - v);
+               + loop_conductance(high, i_pass) * (target(high, supply, folded_load(load, v)) - v);
+    endfunction
+
+    // Pass current that equals the loop's demand at its own conductance. Above
+    // I_FIT this is a quadratic in the root of the current.
+    function automatic real loop_current(input logic high, input real supply, input real load,
+                                         input real v);
+        real i_base, error, i_fit, i_linear, b, root;
+        i_base   = folded_load(load, v) + v / dut.R_DIV;
+        error    = target(high, supply, folded_load(load, v)) - v;
+        i_fit    = high ? dut.I_FIT_HI : dut.I_FIT_LO;
+        i_linear = i_base + loop_conductance(high, 0.0) * error;
+        if (i_linear <= i_fit)
+            return i_linear;
+        b    = loop_conductance(high, 0.0) * error / $sqrt(i_fit);
+        root = 0.5 * (b + $sqrt(b * b + 4.0 * i_base));
+        return root * root;
     endfunction
 
     // Output after a span with EN low, from v_from, discharged by the load and
@@ -123,12 +151,12 @@ module fusrail_ldo_tb;
     // Wake-up time in seconds from EN with the output at v_from, or -1 if the
     // start-up current cannot charge the output. The output decays for T_START,
     // charges at the ceiling up to where the loop's demand falls below it (or
-    // to the 1 % band if that comes first), and then settles exponentially
-    // with C_OUT / G_LOOP into the band.
+    // to the 1 % band if that comes first), and then settles into the band on
+    // the loop's current.
     function automatic real wake_equation(input logic high, input real supply, input real load,
                                           input real v_from);
         localparam integer PARTS = 4000;
-        real v_final, v_band, v_begin, v_hand, dv, span, v, i_net, t_charge, g_loop, t_settle;
+        real v_final, v_band, v_begin, v_hand, dv, span, v, i_net, t_charge, t_settle;
         real gap_a, gap_b;
         logic handed;
         integer k;
@@ -136,7 +164,6 @@ module fusrail_ldo_tb;
         v_final  = target(high, supply, load);
         v_band   = (1.0 - BAND) * v_final;
         v_begin  = decay_equation(load, v_from, dut.T_START);
-        g_loop   = high ? dut.G_LOOP_HI : dut.G_LOOP_LO;
         v_hand   = v_band;
         t_charge = 0.0;
         if (v_begin >= v_band)
@@ -149,8 +176,8 @@ module fusrail_ldo_tb;
         while (!handed && k < PARTS) begin
             v     = v_begin + k * dv;
             span  = dv;
-            gap_a = ceiling(supply, v) - demand(high, supply, load, v);
-            gap_b = ceiling(supply, v + dv) - demand(high, supply, load, v + dv);
+            gap_a = ceiling(supply, v) - demand(high, supply, load, v, ceiling(supply, v));
+            gap_b = ceiling(supply, v + dv) - demand(high, supply, load, v + dv, ceiling(supply, v + dv));
             if (gap_a >= 0.0) begin
                 handed = 1'b1;
                 span   = 0.0;
@@ -170,12 +197,16 @@ module fusrail_ldo_tb;
             k++;
         end
 
-        // settle
+        // settle, midpoint rule
         t_settle = 0.0;
-        if (v_hand < v_band && g_loop > 0.0)
-            t_settle = dut.C_OUT / g_loop * $ln((v_final - v_hand) / (v_final - v_band));
-        else if (v_hand < v_band)
-            return -1.0;
+        dv       = (v_band - v_hand) / PARTS;
+        for (k = 0; k < PARTS && dv > 0.0; k++) begin
+            v     = v_hand + (k + 0.5) * dv;
+            i_net = loop_current(high, supply, load, v) - folded_load(load, v) - v / dut.R_DIV;
+            if (!(i_net > 0.0))
+                return -1.0;
+            t_settle += dut.C_OUT * dv / i_net;
+        end
         return dut.T_START + t_charge + t_settle;
     endfunction
 
@@ -276,29 +307,31 @@ module fusrail_ldo_tb;
     // Checks
     // ==========================================================================
 
-    task automatic check_wake_up();
-        real t_wake, t_equation, error;
-        range = 1'b1;
+    // EN is low for off_ns before it rises.
+    task automatic check_wake_up(input string name, input logic high, input real off_ns);
+        real v_from, t_wake, t_equation, error;
+        range = high;
         vin   = dut.VIN_FIT;
         iload = I_WAKE;
         en    = 1'b0;
-        wait_for(1000);
+        wait_for(off_ns);
+        v_from = vout;
 
         en = 1'b1;
         capture(T_WAKE_NS);
         t_wake     = last_entry(final_value(), BAND * final_value()) * 1e-9;
-        t_equation = wake_equation(1'b1, vin, iload, 0.0);
+        t_equation = wake_equation(high, vin, iload, v_from);
         error      = (t_wake >= 0.0 && t_equation > 0.0)
                      ? magnitude(t_wake - t_equation) / t_equation : 1.0;
         if (t_equation < 0.0)
-            report("wake_up", 1'b0, "the start-up current cannot charge the output, so the equation has no time");
+            report(name, 1'b0, "the start-up current cannot charge the output, so the equation has no time");
         else if (t_wake < 0.0)
-            report("wake_up", 1'b0, $sformatf("not settled %.0f us after EN, equation %.3f us",
-                                             T_WAKE_NS * 1e-3, t_equation * 1e6));
+            report(name, 1'b0, $sformatf("not settled %.0f us after EN, equation %.3f us",
+                                         T_WAKE_NS * 1e-3, t_equation * 1e6));
         else
-            report("wake_up", error <= WAKE_ERROR,
-                   $sformatf("%.3f us, equation %.3f us, error %.2f %% (bound %.0f %%)",
-                             t_wake * 1e6, t_equation * 1e6, 100.0 * error, 100.0 * WAKE_ERROR));
+            report(name, error <= WAKE_ERROR,
+                   $sformatf("%.3f us from %.3f V, equation %.3f us, error %.2f %% (bound %.0f %%)",
+                             t_wake * 1e6, v_from, t_equation * 1e6, 100.0 * error, 100.0 * WAKE_ERROR));
     endtask
 
     // Starts from the wake-up's settled output.
@@ -346,12 +379,17 @@ module fusrail_ldo_tb;
                          v_fit, dut.VIN_FIT, v_low, VIN_LOW, 1e3 * load, 100.0 * error, 100.0 * LOAD_ERROR));
     endtask
 
-    // The bound is the dip of a loop that feeds the output only G_LOOP times
-    // its error: C_OUT alone carries the added load for one time constant
-    // C_OUT / G_LOOP. The EA's gain rises below the crossover, so the circuit
-    // dips less, and the model, which passes its load at once, less again.
+    // The dip is measured against the new target, so that the static drop of
+    // load regulation is left out of it. Its bound is the dip of a loop that
+    // feeds the output only G_LOOP times its error: C_OUT alone carries the
+    // added load for one time constant C_OUT / G_LOOP. The model passes its
+    // load at once and never dips, so its loop is judged by the lag instead.
+    // The output must follow the falling target at least as closely as a loop
+    // of G_LOOP_HI that only sources current, stepped alongside as the model
+    // steps.
     task automatic check_load_step();
         real v_before, v_target, undershoot, bound, tau, t_recover, v_end;
+        real level, v_loop, g_loop, i_loop, lag, excess, allowance;
         string recovery;
         integer k, ramp_steps;
         range = 1'b1;
@@ -361,20 +399,31 @@ module fusrail_ldo_tb;
         capture(T_FINAL_NS);
         v_before = final_value();
 
+        tau        = dut.C_OUT / maximum(dut.G_LOOP_HI, 1e-30);
+        g_loop     = minimum(dut.G_LOOP_HI, dut.C_OUT / (STEP_NS * 1e-9));
+        v_loop     = v_before;
+        lag        = 0.0;
+        excess     = 0.0;
         ramp_steps = $rtoi(T_RAMP_NS / STEP_NS + 0.5);
-        count = 0;
+        count      = 0;
         for (k = 1; k <= $rtoi(T_STEP_NS / STEP_NS + 0.5); k++) begin
             if (k <= ramp_steps)
                 iload = I_STEP_FROM + (I_FULL_HI - I_STEP_FROM) * k / ramp_steps;
             step();
             trace[count] = vout;
             count++;
+
+            level  = target(1'b1, vin, iload);
+            i_loop = maximum(0.0, iload + v_loop / dut.R_DIV + g_loop * (level - v_loop));
+            v_loop = v_loop + (i_loop - iload - v_loop / dut.R_DIV) * STEP_NS * 1e-9 / dut.C_OUT;
+            lag    = maximum(lag, magnitude(v_loop - level));
+            excess = maximum(excess, vout - v_loop);
         end
 
         v_target   = target(1'b1, vin, I_FULL_HI);
-        undershoot = maximum(0.0, v_before - lowest());
-        tau        = dut.C_OUT / maximum(dut.G_LOOP_HI, 1e-30);
+        undershoot = maximum(0.0, v_target - lowest());
         bound      = (I_FULL_HI - I_STEP_FROM) * tau / dut.C_OUT;
+        allowance  = LAG_SHARE * lag + LAG_FLOOR;
         t_recover  = last_entry(v_target, BAND * v_target);
         v_end      = final_value();
         if (t_recover >= 0.0)
@@ -382,10 +431,10 @@ module fusrail_ldo_tb;
                                  t_recover * 1e-3);
         else
             recovery = $sformatf("not back within 1 %% of the %.4f V target", v_target);
-        report("load_step", undershoot <= bound && t_recover >= 0.0,
-               $sformatf("undershoot %.2f mV (bound %.2f mV, %.1f mA for %.0f ns on %.0f nF), %s, %.4f V at the end",
+        report("load_step", undershoot <= bound && excess <= allowance && t_recover >= 0.0,
+               $sformatf("undershoot below the target %.2f mV (bound %.2f mV, %.1f mA for %.0f ns on %.0f nF), at most %.3f mV behind a loop of G_LOOP_HI (bound %.3f mV, its own lag %.3f mV), %s, %.4f V at the end",
                          1e3 * undershoot, 1e3 * bound, 1e3 * (I_FULL_HI - I_STEP_FROM), tau * 1e9,
-                         dut.C_OUT * 1e9, recovery, v_end));
+                         dut.C_OUT * 1e9, 1e3 * excess, 1e3 * allowance, 1e3 * lag, recovery, v_end));
     endtask
 
     task automatic check_burst();
@@ -415,7 +464,7 @@ module fusrail_ldo_tb;
             wait_for(T_PULSE_NS);
         end
 
-        limit = maximum(ceiling(vin, 0.0), ceiling(vin, vin)) + dut.IQ_HI;
+        limit = maximum(ceiling(vin, 0.0), ceiling(vin, vin)) * (1.0 + dut.K_DRIVE) + dut.IQ_HI;
         if (late == 0) begin
             report("burst", finite(iin_peak) != 0.0 && iin_peak <= limit,
                    $sformatf("%0d of %0d on-times end within 1 %% of %.4f V, worst %.4f V; input current peak %.2f mA (start-up ceiling %.2f mA)",
@@ -442,8 +491,9 @@ module fusrail_ldo_tb;
                  dut.VIN_FIT);
         #(STEP_NS / 2);
 
-        check_wake_up();
+        check_wake_up("wake_up", 1'b1, 1000);
         check_en_cycle();
+        check_wake_up("wake_up_low", 1'b0, T_EMPTY_NS);
         check_full_load("full_load_high", 1'b1, I_FULL_HI);
         check_full_load("full_load_low", 1'b0, I_FULL_LO);
         check_load_step();
