@@ -90,6 +90,13 @@ proc bench::main {} {
         close $chan
         error "fit failed: [lindex [split $text \n] end]"
     }
+    set chan [open $log r]
+    foreach line [split [read $chan] \n] {
+        if {[string match "fit: regulation and loop fitted at *" $line]} {
+            puts $line
+        }
+    }
+    close $chan
 
     # model
     foreach source $sources {

@@ -12,6 +12,11 @@ namespace eval fit {
     variable full_load   {lo 1e-3 hi 10e-3}
     variable tenth_load  {lo 0.1e-3 hi 1e-3}
     variable loop_ranges {lo 0 hi 1}
+
+    # Shares of full load tried in turn for the regulation and loop fits. A
+    # circuit that cannot hold its full load at this corner, such as one with
+    # too little start-up current, is fitted at the largest share it holds.
+    variable load_scales {1 0.5 0.25}
     variable loop_esr    0.02
 
     # start-up current line, in VOUT, and its reference point
@@ -236,7 +241,7 @@ proc fit::drive_share {none full i_full r_div} {
 
 # Regulation, line, quiescent and standby figures from the operating points
 # at the fit's input and at the second input.
-proc fit::regulation {fit_path other_path r_div} {
+proc fit::regulation {fit_path other_path r_div {scale 1}} {
     variable full_load
     variable tenth_load
     variable standby_vout_max
@@ -259,7 +264,7 @@ proc fit::regulation {fit_path other_path r_div} {
     # K_DRIVE comes from the high range, whose full load gives the largest
     # change in pass current.
     set k_drive [drive_share [dict get $at_fit hi_none] [dict get $at_fit hi_full] \
-                     [dict get $full_load hi] $r_div]
+                     [expr {$scale * [dict get $full_load hi]}] $r_div]
 
     set result [dict create k_drive $k_drive]
     foreach range {lo hi} {
@@ -274,8 +279,8 @@ proc fit::regulation {fit_path other_path r_div} {
             error "$other_path: second input equals the first ($vin V)"
         }
         dict set result v_reg_$range   $vout
-        set law [load_law $vout [dict get $tenth_load $range] [dict get $tenth v(vout)] \
-                     [dict get $full_load $range] [dict get $full v(vout)]]
+        set law [load_law $vout [expr {$scale * [dict get $tenth_load $range]}] [dict get $tenth v(vout)] \
+                     [expr {$scale * [dict get $full_load $range]}] [dict get $full v(vout)]]
         dict set result dv_load_$range [dict get $law dv_load]
         dict set result p_load_$range  [dict get $law p_load]
         dict set result k_line_$range  [expr {([dict get $other v(vout)] - $vout) / $step}]
@@ -454,6 +459,7 @@ proc fit::write_svh {path figures context} {
              [dict get {0 low 1 high} [dict get $context range]]] \
         "// core netlist: [dict get $context core_text]" \
         [format "// R_ON at VOUT %.3g V below VIN" [dict get $figures dropout]] \
+        [format "// regulation and loop fitted at %g of full load" [dict get $context load_scale]] \
         $rule \
         ""]
 
@@ -556,17 +562,38 @@ proc fit::main {} {
     set di_dvin [expr {([dict get $start_other i_start] - [dict get $start i_start])
                        / ($vin_other - $vin)}]
 
-    # regulation at two inputs
-    set run [simulate [file join $model fit_dc.sp] [file join $folder fit_dc] [dict create vdd $vin]]
-    set run_other [simulate [file join $model fit_dc.sp] [file join $folder fit_dc_line] \
-                       [dict create vdd $vin_other]]
-    set regulation [regulation [file join $run dc.txt] [file join $run_other dc.txt] $r_div]
+    # regulation at two inputs, at the largest share of full load held
+    variable load_scales
+    set regulation ""
+    foreach scale $load_scales {
+        set suffix [expr {$scale == 1 ? "" : "_$scale"}]
+        set run [simulate [file join $model fit_dc.sp] [file join $folder fit_dc$suffix] \
+                     [dict create vdd $vin load_scale $scale]]
+        set run_other [simulate [file join $model fit_dc.sp] [file join $folder fit_dc_line$suffix] \
+                           [dict create vdd $vin_other load_scale $scale]]
+        if {![catch {regulation [file join $run dc.txt] [file join $run_other dc.txt] $r_div $scale} regulation]} {
+            break
+        }
+        if {![string match "*regulator not alive at *_full *" $regulation]} {
+            error $regulation
+        }
+        puts "fit: full-load point not held at $scale of full load, $regulation"
+        set held $regulation
+        set regulation ""
+    }
+    if {$regulation eq ""} {
+        error "no share of full load in {$load_scales} is held, last: $held"
+    }
+    if {$scale != 1} {
+        puts "fit: regulation and loop fitted at $scale of full load"
+    }
 
     # loop crossover in each range
     set loop [dict create]
     dict for {loop_range range_pin} $loop_ranges {
         set run [simulate [file join $root benches stability.sp] [file join $folder fit_loop_$loop_range] \
-                     [dict create vdd $vin esr $loop_esr range $range_pin iload [dict get $full_load $loop_range]]]
+                     [dict create vdd $vin esr $loop_esr range $range_pin \
+                          iload [expr {$scale * [dict get $full_load $loop_range]}]]]
         set saved $::env(SIGNOFF_DIR)
         set ::env(SIGNOFF_DIR) $run
         set failed [catch {exec tclsh [file join $root benches post.tcl] stability 2>@1} output]
@@ -587,13 +614,14 @@ proc fit::main {} {
         dropout   [dict get $start dropout] \
         g_loop_lo [dict get $loop lo] \
         g_loop_hi [dict get $loop hi] \
-        i_fit_lo  [dict get $full_load lo] \
-        i_fit_hi  [dict get $full_load hi] \
+        i_fit_lo  [expr {$scale * [dict get $full_load lo]}] \
+        i_fit_hi  [expr {$scale * [dict get $full_load hi]}] \
         r_div     $r_div]]
 
     set core_text [expr {$core eq "extracted" ? "extracted by Magic" : "schematic"}]
     set context [dict create corner $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
-                     temp $::env(SIGNOFF_TEMP) vin $vin range $range core $core core_text $core_text]
+                     temp $::env(SIGNOFF_TEMP) vin $vin range $range core $core core_text $core_text \
+                     load_scale $scale]
     set path [file join $folder fusrail_ldo_fit.svh]
     write_svh $path $figures $context
 

@@ -3,12 +3,12 @@ fusrail fit dc: regulated output and input current at no load, a tenth of full l
 * fit_dc.sp  operating points of the closed regulator
 * ------------------------------------------------------------------------------
 
-.param vdd=2.5 range=1 iload=0 esr=0.02 enable=1
+.param vdd=2.5 range=1 iload=0 esr=0.02 enable=1 load_scale=1
 .include cells/fusrail.spice
 .include benches/board.inc
 
 vensrc   ensrc   0 {enable*vdd}
-vloadctl loadctl 0 {iload}
+vloadctl loadctl 0 {iload*load_scale}
 
 xdut vin 0 en range vref vout fusrail
 
