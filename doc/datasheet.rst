@@ -212,9 +212,43 @@ model/fusrail_ldo.sv is a real-number SystemVerilog model of VOUT and the input 
      - real
      - input current (A)
 
-The model holds one equation for each effect. After EN rises, the pass device stays off for the bias start delay. It then charges the output with the start-up current, the buffer's ceiling times the mirror ratio, which falls linearly with VOUT and rises with VIN, less the load and the divider. The pass current is further limited by the pass device's on-resistance in dropout. Near regulation the loop takes over with a transconductance set by the loop's crossover, and the output settles on the range's regulated level with its load and line regulation. With EN low the pass device is off and VOUT decays through the divider and the load. The input current is the pass current plus the range's quiescent current, or the disabled current with EN low. C_OUT, the output capacitor, is a parameter and defaults to 100 nF.
+The model holds one equation for each effect, listed below with the parameters that it takes.
 
-The parameters are fitted at each corner by model/fit.tcl from short block runs through the same netlists that sign-off simulates: the gate buffer and pass device with the EA at its rail and VOUT forced (start delay, start-up current and its slopes, on-resistance), operating points of the whole regulator (regulated levels, load and line regulation, quiescent and disabled current), the divider alone, and the loop gain at full load in each range. ``make model CORNER=ss TEMP=0 RANGE=hi`` fits at that corner, runs the model and the transistors' wake-up, and prints both, each marked model or extracted core. The fit file it writes, build/model/CORNER_TEMP_RANGE/.../fusrail_ldo_fit.svh, is found on the include path of the model.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Effect
+     - Equation
+     - Parameters
+   * - Bias start
+     - the pass device stays off until EN has been high for T_START
+     - T_START
+   * - Start-up current
+     - I_START + DI_DVIN (VIN − VIN_FIT) + DI_DVOUT (VOUT − 0.9 V), the buffer's ceiling times the mirror ratio
+     - I_START, DI_DVIN, DI_DVOUT
+   * - Dropout
+     - (VIN − VOUT) / R_ON
+     - R_ON
+   * - Regulated level
+     - V_REG − DV_LOAD (ILOAD / I_FIT)^P_LOAD + K_LINE (VIN − VIN_FIT), for each range
+     - V_REG, DV_LOAD, P_LOAD, K_LINE
+   * - Loop
+     - the load and divider current plus G (target − VOUT), with G = G_LOOP (max(IPASS, I_FIT) / I_FIT)^0.5
+     - G_LOOP, I_FIT
+   * - Pass current
+     - the loop's current, held between zero and the lesser of the start-up and dropout currents
+     -
+   * - Output
+     - C_OUT dVOUT/dt = IPASS − ILOAD − VOUT / R_DIV
+     - R_DIV, C_OUT
+   * - Input current
+     - IPASS (1 + K_DRIVE) + IQ of the range, or I_OFF with EN low
+     - K_DRIVE, IQ, I_OFF
+
+The load folds back below 0.2 V at VOUT, as the benches' load does. With EN low the pass device is off and VOUT decays through the divider and the load. C_OUT, the output capacitor, is a parameter and defaults to 100 nF. G_LOOP is 2π times the loop's crossover times 100 nF, so the model's crossover scales with the user's C_OUT.
+
+The parameters are fitted at each corner by model/fit.tcl from short block runs through the same netlists that sign-off simulates. The gate buffer and pass device run with the EA at its rail and VOUT forced (start delay, start-up current and its slopes, on-resistance). Operating points of the whole regulator at no load, a tenth of full load and full load, at two inputs, give the regulated levels, load and line regulation, driver share, quiescent and disabled current. The divider runs alone, and the loop gain is taken at full load in each range. A circuit that cannot hold its full load at the corner is fitted at the largest of a half or a quarter of it that it holds, and the fit file says so. ``make model CORNER=ss TEMP=0 RANGE=hi`` fits at that corner, runs the model and the transistors' wake-up, and prints both, each marked model or extracted core. The fit file it writes, build/model/CORNER_TEMP_RANGE/.../fusrail_ldo_fit.svh, is found on the include path of the model.
 
 The table gives the fitted parameters at the three corners from ``signoff run signoff/fusrail.toml``, extracted core, and the model's wake-up against the transistors'.
 
