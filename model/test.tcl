@@ -34,20 +34,12 @@ if {![file isfile $model]} {
     exit 1
 }
 
+source [file join tests listed.tcl]
 set misses_path [file join tests cases model misses.txt]
-if {![file isfile $misses_path]} {
-    puts stderr "model test: $misses_path is missing"
+if {[catch {listed_misses $misses_path} misses]} {
+    puts stderr "model test: $misses"
     exit 1
 }
-set misses {}
-set chan [open $misses_path r]
-foreach line [split [read $chan] \n] {
-    set line [string trim $line]
-    if {$line ne "" && [string index $line 0] ne "#"} {
-        lappend misses [lindex [regexp -inline {^\S+} $line] 0]
-    }
-}
-close $chan
 
 # ==============================================================================
 # Simulators

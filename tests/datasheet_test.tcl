@@ -6,22 +6,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases datasheet]
 source [file join $root scripts datasheet.tcl]
 
-set failures 0
-set count 0
-
-proc check {name body expected} {
-    global failures count
-    incr count
-    if {[catch {uplevel #0 $body} result]} {
-        set result "error: $result"
-    }
-    if {![string match $expected $result]} {
-        puts "FAIL $name: got \"$result\", expected \"$expected\""
-        incr failures
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 proc summary_of {file name} {
     global cases
@@ -120,5 +105,4 @@ check no_value_at_corners {
     datasheet::summary {name x max 1} {{ff_cold 1.0}} {tt ss_cold ff_hot}
 } "error: x: no value at*"
 
-puts "$count cases, $failures failed"
-exit [expr {$failures > 0}]
+finish

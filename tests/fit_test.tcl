@@ -4,6 +4,7 @@
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases fit]
+source [file join $root tests listed.tcl]
 source [file join $root model bench.tcl]
 
 # ==============================================================================
@@ -128,51 +129,9 @@ proc run_call {folder words expect} {
 # Main
 # ==============================================================================
 
-set misses_path [file join $cases misses.txt]
-if {![file exists $misses_path]} {
-    puts stderr "fit_test: $misses_path is missing"
-    exit 1
-}
-set misses {}
-set chan [open $misses_path r]
-foreach line [split [read $chan] \n] {
-    set line [string trim $line]
-    if {$line ne "" && [string index $line 0] ne "#"} {
-        lappend misses [lindex [regexp -inline {^\S+} $line] 0]
-    }
-}
-close $chan
-
-set count(pass) 0
-set count(fail) 0
-set count(miss) 0
-foreach folder [lsort [glob -nocomplain -type d -directory $cases *]] {
-    set name [file tail $folder]
-    set status [catch {
-        set expect [parse_expect [file join $folder expect.txt]]
-        run_call $folder [dict get $expect action] $expect
-    } reason]
-
-    if {$status == 0} {
-        if {$name in $misses} {
-            puts "pass $name (listed as a miss)"
-        } else {
-            puts "pass $name"
-        }
-        incr count(pass)
-    } elseif {$name in $misses} {
-        puts "miss $name"
-        incr count(miss)
-    } else {
-        puts "FAIL $name: $reason"
-        incr count(fail)
-    }
+proc run_case {folder} {
+    set expect [parse_expect [file join $folder expect.txt]]
+    run_call $folder [dict get $expect action] $expect
 }
 
-set total [expr {$count(pass) + $count(fail) + $count(miss)}]
-if {$total == 0} {
-    puts stderr "fit_test: no cases in $cases"
-    exit 1
-}
-puts "$total cases: $count(pass) pass, $count(fail) fail, $count(miss) miss"
-exit [expr {$count(fail) > 0}]
+run_listed fit_test $cases run_case

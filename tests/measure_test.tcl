@@ -5,6 +5,7 @@
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases measure]
 set post  [file join $root benches post.tcl]
+source [file join $root tests listed.tcl]
 source [file join $root benches measure.tcl]
 
 # ==============================================================================
@@ -209,52 +210,14 @@ proc run_call {folder words expect} {
 # Main
 # ==============================================================================
 
-set misses_path [file join $cases misses.txt]
-if {![file exists $misses_path]} {
-    puts stderr "measure_test: $misses_path is missing"
-    exit 1
-}
-set misses {}
-set chan [open $misses_path r]
-foreach line [split [read $chan] \n] {
-    set line [string trim $line]
-    if {$line ne "" && [string index $line 0] ne "#"} {
-        lappend misses [lindex [regexp -inline {^\S+} $line] 0]
-    }
-}
-close $chan
-
-set count(pass) 0
-set count(fail) 0
-set count(miss) 0
-foreach folder [lsort [glob -nocomplain -type d -directory $cases *]] {
-    set name [file tail $folder]
-    set status [catch {
-        set expect [parse_expect [file join $folder expect.txt]]
-        lassign [dict get $expect action] kind rest
-        if {$kind eq "bench"} {
-            run_bench $folder $rest $expect
-        } else {
-            run_call $folder $rest $expect
-        }
-    } reason]
-
-    if {$status == 0} {
-        if {$name in $misses} {
-            puts "pass $name (listed as a miss)"
-        } else {
-            puts "pass $name"
-        }
-        incr count(pass)
-    } elseif {$name in $misses} {
-        puts "miss $name"
-        incr count(miss)
+proc run_case {folder} {
+    set expect [parse_expect [file join $folder expect.txt]]
+    lassign [dict get $expect action] kind rest
+    if {$kind eq "bench"} {
+        run_bench $folder $rest $expect
     } else {
-        puts "FAIL $name: $reason"
-        incr count(fail)
+        run_call $folder $rest $expect
     }
 }
 
-set total [expr {$count(pass) + $count(fail) + $count(miss)}]
-puts "$total cases: $count(pass) pass, $count(fail) fail, $count(miss) miss"
-exit [expr {$count(fail) > 0}]
+run_listed measure_test $cases run_case

@@ -5,6 +5,7 @@
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases model]
 set build [file join $root build model_test harness]
+source [file join $root tests listed.tcl]
 source [file join $root benches measure.tcl]
 cd $root
 
@@ -242,21 +243,6 @@ proc run_case {folder expect} {
 # Main
 # ==============================================================================
 
-set misses_path [file join $cases misses.txt]
-if {![file exists $misses_path]} {
-    puts stderr "model_test: $misses_path is missing"
-    exit 1
-}
-set misses {}
-set chan [open $misses_path r]
-foreach line [split [read $chan] \n] {
-    set line [string trim $line]
-    if {$line ne "" && [string index $line 0] ne "#"} {
-        lappend misses [lindex [regexp -inline {^\S+} $line] 0]
-    }
-}
-close $chan
-
 foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         puts stderr "model_test: $tool is not installed"
@@ -264,31 +250,8 @@ foreach tool {iverilog vvp} {
     }
 }
 
-set count(pass) 0
-set count(fail) 0
-set count(miss) 0
-foreach folder [lsort [glob -nocomplain -type d -directory $cases *]] {
-    set name [file tail $folder]
-    set status [catch {
-        run_case $folder [parse_expect [file join $folder expect.txt]]
-    } reason]
-
-    if {$status == 0} {
-        if {$name in $misses} {
-            puts "pass $name (listed as a miss)"
-        } else {
-            puts "pass $name"
-        }
-        incr count(pass)
-    } elseif {$name in $misses} {
-        puts "miss $name"
-        incr count(miss)
-    } else {
-        puts "FAIL $name: $reason"
-        incr count(fail)
-    }
+proc run_folder {folder} {
+    run_case $folder [parse_expect [file join $folder expect.txt]]
 }
 
-set total [expr {$count(pass) + $count(fail) + $count(miss)}]
-puts "$total cases: $count(pass) pass, $count(fail) fail, $count(miss) miss"
-exit [expr {$count(fail) > 0 || $total == 0}]
+run_listed model_test $cases run_folder
