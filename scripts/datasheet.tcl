@@ -343,7 +343,7 @@ proc datasheet::corner_table {specs values status source} {
         if {[dict get $spec stretch]} {
             append about " (stretch)"
         }
-        set cells [list $about "[limit $spec] [dict get $spec unit]"]
+        set cells [list $about [string trim "[limit $spec] [dict get $spec unit]"]]
         foreach corner $corners {
             set here {}
             if {[dict exists $values $name]} {
