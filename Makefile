@@ -75,7 +75,6 @@ test: layout
 	tclsh tests/crossings_test.tcl
 	tclsh tests/sim_test.tcl
 	tclsh tests/fit_test.tcl
-	tclsh tests/model_cli_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/modes_test.tcl
 	tclsh tests/datasheet_test.tcl

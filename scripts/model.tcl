@@ -2,33 +2,12 @@
 # model.tcl  model against transistors on wake-up at one corner
 # ------------------------------------------------------------------------------
 
-set corners {tt tt ss ss_cold ff ff_hot}
-set ranges  {hi 1 lo 0}
-
-proc usage {message} {
-    puts stderr "make model: $message"
-    puts stderr "usage: make model CORNER=tt|ss|ff TEMP=0..85 RANGE=hi|lo"
-    exit 2
-}
+source [file join [file dirname [file normalize [info script]]] corner_arguments.tcl]
+set settings [corner_arguments::read model $argv]
 
 proc fail {message} {
     puts stderr "make model: $message"
     exit 1
-}
-
-if {[llength $argv] != 3} {
-    usage "expected CORNER, TEMP and RANGE"
-}
-lassign $argv corner temp range
-
-if {![dict exists $corners $corner]} {
-    usage "unknown corner '$corner'"
-}
-if {![string is double -strict $temp] || $temp < 0 || $temp > 85} {
-    usage "temperature '$temp' is not a number from 0 to 85 C"
-}
-if {![dict exists $ranges $range]} {
-    usage "unknown range '$range'"
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -39,11 +18,10 @@ if {[catch {exec make --no-print-directory layout >@ stdout 2>@ stderr}]} {
     fail "make layout failed"
 }
 
-# The process corner brings its own supply: 2.5 V at tt, 2.2 V at ss, 3.0 V at ff.
-set out [file join build model ${corner}_${temp}_${range}]
+set out [file join build model [dict get $settings folder]]
 set command [list signoff sim signoff/fusrail.toml model \
-    --corner [dict get $corners $corner] \
-    --at temp=$temp --at range=[dict get $ranges $range] \
+    --corner [dict get $settings corner] \
+    --at temp=[dict get $settings temp] --at range=[dict get $settings range] \
     -j 1 --out $out]
 puts [join $command]
 set status [catch {exec {*}$command >@ stdout 2>@ stderr}]

@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
-# sim_test.tcl  make sim must reject wrong names and run nothing
+# sim_test.tcl  make sim and make model reject wrong names
 # ------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root scripts sim.tcl]
 set failures 0
 
 # corner, temperature, range, and the word the error must name
@@ -16,18 +15,25 @@ set cases {
     {ff    85  HI  range}
 }
 
-foreach case $cases {
-    lassign $case corner temp range word
-    set status [catch {exec tclsh $script $corner $temp $range} output options]
-    set code [lindex [dict get $options -errorcode] end]
-    if {!$status || $code ne "2"} {
-        puts "FAIL $corner $temp $range: accepted"
-        incr failures
-    } elseif {![string match "*$word*" $output] || [string match "*signoff sim*" $output]} {
-        puts "FAIL $corner $temp $range: unclear error: $output"
-        incr failures
-    } else {
-        puts "pass $corner $temp $range"
+# Each script must refuse before it runs anything: no signoff command and,
+# for make model, no layout.
+foreach target {sim model} {
+    set script [file join $root scripts $target.tcl]
+    foreach case $cases {
+        lassign $case corner temp range word
+        set name "$target $corner $temp $range"
+        set status [catch {exec tclsh $script $corner $temp $range} output options]
+        set code [lindex [dict get $options -errorcode] end]
+        if {!$status || $code ne "2"} {
+            puts "FAIL $name: accepted"
+            incr failures
+        } elseif {![string match "*$word*" $output] || [string match "*make $target:*" $output] == 0
+                  || [string match "*signoff sim*" $output] || [string match "*magic*" $output]} {
+            puts "FAIL $name: unclear error: $output"
+            incr failures
+        } else {
+            puts "pass $name"
+        }
     }
 }
 
