@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval post {
     variable folder ""
     variable settle_window    2e-6
+    variable wake_band        0.01
     variable quiescent_window 20e-6
     variable standby_vout_max 0.9
     variable stability_fmax   1e9
@@ -153,6 +154,16 @@ proc post::regulate {} {
     }
 }
 
+# EN's half-way crossing and the wake-up time from it to the last entry
+# within wake_band of the final output, given the final output and EN.
+# The model bench measures the model's wake-up with it too.
+proc post::wake_time {table vout en} {
+    variable wake_band
+    set times [dict get $table time]
+    set t_en [measure::cross $times [dict get $table v(en)] [expr {0.5 * $en}] rise]
+    return [list $t_en [measure::settle $times [dict get $table v(vout)] $vout $wake_band $t_en]]
+}
+
 proc post::wake {} {
     variable settle_window
     set table [load wake.txt {v(vout) imon v(en) i(vin_meter)}]
@@ -161,8 +172,7 @@ proc post::wake {} {
     attempt {t_wake_us vout_v charge_ma inrush_ma} {
         lassign [tail_means $table $settle_window {v(vout) imon v(en)}] vout ibias en
         require_alive $vout $ibias
-        set t_en [measure::cross $times [dict get $table v(en)] [expr {0.5 * $en}] rise]
-        set t_wake [measure::settle $times [dict get $table v(vout)] $vout 0.01 $t_en]
+        lassign [wake_time $table $vout $en] t_en t_wake
         figure t_wake_us [expr {1e6 * $t_wake}]
         figure vout_v    $vout
 

@@ -3,35 +3,27 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches post.tcl]
 
 namespace eval bench {
-    variable root          [file dirname [file dirname [file normalize [info script]]]]
-    variable settle_window 2e-6
-    variable band          0.01
-    variable t_end         60e-6
-    variable sources       {model/fusrail_ldo.sv model/fusrail_ldo_wake.sv}
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable t_end   60e-6
+    variable sources {model/fusrail_ldo.sv model/fusrail_ldo_wake.sv}
 }
 
 # ==============================================================================
 # Measurement
 # ==============================================================================
 
-# Wake-up time of a table as the wake bench defines it: from the EN half-way
-# crossing to the last entry within band of the final output, the mean over
-# the last settle_window. The output must end in the regulation window.
+# Wake-up time of a table by the wake bench's own measure, post::wake_time.
+# The output must end in the regulation window.
 proc bench::wake_time {path} {
-    variable settle_window
-    variable band
     set table [measure::read_table $path {v(vout) v(en)}]
-    set times [dict get $table time]
-    set end   [lindex $times end]
-    set vout  [measure::mean $times [dict get $table v(vout)] [expr {$end - $settle_window}] $end]
-    set en    [measure::mean $times [dict get $table v(en)] [expr {$end - $settle_window}] $end]
+    lassign [post::tail_means $table $post::settle_window {v(vout) v(en)}] vout en
     if {!($vout >= $measure::vout_low && $vout <= $measure::vout_high)} {
         error [format "%s: output not regulated at the end (vout %.4g V)" $path $vout]
     }
-    set t_en [measure::cross $times [dict get $table v(en)] [expr {0.5 * $en}] rise]
-    return [measure::settle $times [dict get $table v(vout)] $vout $band $t_en]
+    return [lindex [post::wake_time $table $vout $en] 1]
 }
 
 # Magnitude of the model's error against the transistors, in percent.
@@ -84,19 +76,18 @@ proc bench::main {} {
 
     # fit
     set log [file join $folder fit.log]
-    if {[catch {exec tclsh [file join $root model fit.tcl] >& $log}]} {
-        set chan [open $log r]
-        set text [string trim [read $chan]]
-        close $chan
-        error "fit failed: [lindex [split $text \n] end]"
-    }
+    set failed [catch {exec tclsh [file join $root model fit.tcl] >& $log}]
     set chan [open $log r]
-    foreach line [split [read $chan] \n] {
+    set lines [split [string trim [read $chan]] \n]
+    close $chan
+    if {$failed} {
+        error "fit failed: [lindex $lines end]"
+    }
+    foreach line $lines {
         if {[string match "fit: regulation and loop fitted at *" $line]} {
             puts $line
         }
     }
-    close $chan
 
     # model
     foreach source $sources {
