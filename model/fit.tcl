@@ -254,9 +254,12 @@ proc fit::regulation {fit_path other_path r_div {scale 1}} {
         foreach name $names {
             set vout  [dict get $points $name v(vout)]
             set ibias [expr {-[dict get $points $name i(vmon)]}]
+            # A full-load point out of regulation is told apart, so that the
+            # fit can retry at a smaller share of full load.
             if {![measure::alive $vout $ibias]} {
                 error [format "%s: regulator not alive at %s (vout %.4g V, ibias %.4g A)" \
-                           $where $name $vout $ibias]
+                           $where $name $vout $ibias] "" \
+                    [list FIT [expr {[string match *_full $name] ? "FULL_LOAD" : "DEAD"}]]
             }
         }
     }
@@ -571,10 +574,11 @@ proc fit::main {} {
                      [dict create vdd $vin load_scale $scale]]
         set run_other [simulate [file join $model fit_dc.sp] [file join $folder fit_dc_line$suffix] \
                            [dict create vdd $vin_other load_scale $scale]]
-        if {![catch {regulation [file join $run dc.txt] [file join $run_other dc.txt] $r_div $scale} regulation]} {
+        if {![catch {regulation [file join $run dc.txt] [file join $run_other dc.txt] $r_div $scale} \
+                  regulation options]} {
             break
         }
-        if {![string match "*regulator not alive at *_full *" $regulation]} {
+        if {[dict get $options -errorcode] ne {FIT FULL_LOAD}} {
             error $regulation
         }
         puts "fit: full-load point not held at $scale of full load, $regulation"
