@@ -12,7 +12,7 @@ fusrail accuracy: output error at full load
 vensrc   ensrc   0 pwl(0 0 1u 0 {1u+10n} {enable*vdd})
 vloadctl loadctl 0 pwl(0 {iload} 30u {iload} 30.1u {iload/2})
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

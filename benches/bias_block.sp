@@ -7,10 +7,12 @@ fusrail bias_block: bias cell alone with its loads
 .include cells/fusrail_bias.spice
 
 vsupply vin 0 {vdd}
-vensrc  ensrc 0 pwl(0 0 1u 0 1.01u {vdd})
-ren     ensrc en 1k
+vensrc  ensrc  0 pwl(0 0 1u 0 1.01u {vdd})
+renisrc ensrc  eni 1k
+venbsrc enbsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+renbsrc enbsrc enb 1k
 
-xdut vin 0 en enb nbias pbias ncas pcas fusrail_bias
+xdut vin 0 eni enb nbias pbias ncas pcas fusrail_bias
 
 * gate loads of the EA and buffer, drains on their own supply
 vload   drains 0 1.2

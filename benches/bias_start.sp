@@ -16,7 +16,7 @@ vpulse   enpulse 0 pwl(0 0 1u 0 {1u+en_rise} {enable*vdd} {t_low} {enable*vdd} {
 bensrc   ensrc   0 v = {start_case == 1} ? v(vin) * {enable} : v(enpulse)
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

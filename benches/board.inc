@@ -15,3 +15,6 @@ cext      capp    0      100n
 * The load current folds back below 0.2 V, so that a disabled output is not driven negative.
 bload     vout    0      i = v(loadctl) * min(1, max(v(vout), 0) / 0.2)
 cfrontend vout    0      50p
+
+* power-good input of the logic it drives
+cpg       pg      0      1p

@@ -11,7 +11,7 @@ fusrail load_release: load released from 10 to 0.1 mA in 1 us
 vensrc   ensrc   0 pwl(0 0 1u 0 {1u+10n} {enable*vdd})
 vloadctl loadctl 0 pwl(0 {iload} 40u {iload} 41u {light_load})
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

@@ -12,7 +12,7 @@ fusrail psrr: supply rejection at 10 mA
 vensrc   ensrc   0 {enable*vdd}
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

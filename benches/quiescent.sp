@@ -11,7 +11,7 @@ fusrail quiescent: input current at no load
 vensrc   ensrc   0 pwl(0 0 1u 0 {1u+10n} {enable*vdd})
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

@@ -13,7 +13,7 @@ fusrail reenable: output peak after a short enable-low pulse under load
 vensrc   ensrc   0 pwl(0 0 1u 0 {1u+10n} {enable*vdd} {t_drop} {enable*vdd} {t_drop+10n} 0 {t_drop+10n+t_off} 0 {t_drop+20n+t_off} {enable*vdd})
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

@@ -11,7 +11,7 @@ fusrail stability: loop gain at FB by Tian's method
 vensrc   ensrc   0 {enable*vdd}
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fbdiv fbcore fusrail_open
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fbdiv fbcore fusrail_open
 
 * probe between the FB wire and the EA input
 .param probe_v=1 probe_i=0

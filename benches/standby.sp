@@ -11,7 +11,7 @@ fusrail standby: input current with enable low
 vensrc   ensrc   0 {enable*vdd}
 vloadctl loadctl 0 {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 .control
 set wr_singlescale

@@ -20,9 +20,11 @@ vin_meter board   vin    0
 vrefsrc   refsrc  0      1.2
 rref      refsrc  vref   10k
 
-* enable and range pins, VIN-level sources through 1 kOhm
+* logic pins through 1 kOhm, at VIN level unless a bench sets the levels
 * RANGE flips to the other range at range_t, which by default lies past every run.
-.param range_t=1
+.param logic_high={vdd} logic_low=0 range_t=1
+.param range_high={logic_low+range*(logic_high-logic_low)} range_low={logic_high-range*(logic_high-logic_low)}
 ren       ensrc   en     1k
-vrangesrc rangesrc 0     pwl(0 {range*vdd} {range_t} {range*vdd} {range_t+10n} {(1-range)*vdd})
+vrangesrc rangesrc 0     pwl(0 {range_high} {range_t} {range_high} {range_t+10n} {range_low})
 rrange    rangesrc range 1k
+.include benches/trim_pins.inc

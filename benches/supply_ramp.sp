@@ -15,7 +15,7 @@ fusrail supply_ramp: input ramped from 0 over 1 ms with EN tied to it
 vensrc   ensrc   vin 0
 vloadctl loadctl 0   {iload}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

@@ -2,11 +2,7 @@
 * fusrail_bias.spice  beta-multiplier bias with enable-driven kick
 * ------------------------------------------------------------------------------
 
-.subckt fusrail_bias VIN VSS EN ENB NBIAS PBIAS NCAS PCAS
-
-* enable inverter
-xenp ENB EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenn ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+.subckt fusrail_bias VIN VSS ENI ENB NBIAS PBIAS NCAS PCAS
 
 * ==============================================================================
 * Beta multiplier, 1 uA unit
@@ -78,8 +74,8 @@ xinjpb PBIAS SNS VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0
 
 xoffn  NBIAS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffnc NCAS  ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffpm PMIR  EN  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffp  PBIAS EN  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffpc PCAS  EN  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffpm PMIR  ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffp  PBIAS ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffpc PCAS  ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends fusrail_bias

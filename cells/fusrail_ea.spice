@@ -2,11 +2,11 @@
 * fusrail_ea.spice  folded-cascode error amplifier, two ranges
 * ------------------------------------------------------------------------------
 
-.subckt fusrail_ea VIN VSS INP INN OUT NBIAS PBIAS NCAS PCAS RANGE ENB
+.subckt fusrail_ea VIN VSS INP INN OUT NBIAS PBIAS NCAS PCAS RANGEI ENB
 
 * range select
-xrinvp RANGEB RANGE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrinvn RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xrinvp RANGEB RANGEI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrinvn RANGEB RANGEI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ==============================================================================
 * Folded cascode
@@ -16,7 +16,7 @@ xrinvn RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=
 xtail0  TAIL  NBIAS VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6  l=2   ad=1.74  as=1.74  pd=12.58  ps=12.58
 xtail1  TAIL  NBIAS TAILS VSS sky130_fd_pr__nfet_g5v0d10v5 w=54 l=2   ad=15.66 as=15.66 pd=108.58 ps=108.58
 * switch drop under 5 mV at 27 uA
-xtailsw TAILS RANGE VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
+xtailsw TAILS RANGEI VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * input pair, 200 um2 a side for 0.6 mV of Vth sigma
 * W/L of 200 keeps the pair in weak inversion, so TAIL stays above 0.25 V at ss, 0 C
@@ -75,7 +75,7 @@ xrgain1f RL5  VREP VSS sky130_fd_pr__res_high_po w=0.35 l=75
 xreph1   RMID  RMID   REPH1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54  ps=1.54
 xreph2   REPH1 RMID   REPH2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54  ps=1.54
 xreph3   REPH2 RMID   REPH3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.48 l=0.5 ad=0.14 as=0.14 pd=1.54  ps=1.54
-xrephsw  REPH3 RANGE  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xrephsw  REPH3 RANGEI  VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xrepsrc1 RMID  PBIAS  REPHS VIN sky130_fd_pr__pfet_g5v0d10v5 w=10   l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58
 xrepsw   REPHS RANGEB VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
@@ -91,7 +91,7 @@ xrepsrc0b VREP  PBIAS  REPB  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2    ad=1.
 xrepsrc0c REPB  PBIAS  REPC  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepsrc0d REPC  PBIAS  REPD  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepsrc0e REPD  PBIAS  REPE  VIN sky130_fd_pr__pfet_g5v0d10v5 w=4   l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepsrc0s REPE  RANGE  VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepsrc0s REPE  RANGEI  VIN   VIN sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Clamps

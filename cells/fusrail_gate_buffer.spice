@@ -2,7 +2,7 @@
 * fusrail_gate_buffer.spice  current-mode driver into the 1:50 mirror
 * ------------------------------------------------------------------------------
 
-.subckt fusrail_gate_buffer VIN VSS IN GATE EN NBIAS
+.subckt fusrail_gate_buffer VIN VSS IN GATE ENI NBIAS
 
 * mirror diode, one fiftieth of the pass device in the same fingers
 xdiode GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
@@ -34,6 +34,6 @@ xcapp CAPP CAPP  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 p
 xcapm CAPG CAPP  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * off state
-xoff GATE EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff GATE ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends fusrail_gate_buffer

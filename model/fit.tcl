@@ -33,7 +33,7 @@ namespace eval fit {
     variable standby_vout_max 0.9
 
     # cores that the sign-off netlist already holds
-    variable dropped {cells/fusrail_core.spice cells/fusrail_bias.spice cells/fusrail_ea.spice}
+    variable dropped {cells/fusrail_core.spice cells/fusrail_inputs.spice cells/fusrail_bias.spice cells/fusrail_ea.spice}
 }
 
 # ==============================================================================

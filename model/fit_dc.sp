@@ -10,7 +10,7 @@ fusrail fit dc: regulated output and input current at no load, a tenth of full l
 vensrc   ensrc   0 {enable*vdd}
 vloadctl loadctl 0 {iload*load_scale}
 
-xdut vin 0 en range vref vout fusrail
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5

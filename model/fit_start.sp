@@ -19,7 +19,7 @@ rfbsrc fbsrc  fbcore 10k
 vforce forced 0      pwl(0 0 8u 0 28u 1.7 29u {vdd-0.1} 34u {vdd-0.1})
 vmeter vout   forced 0
 
-xdut vin 0 en range vref vout fbdiv fbcore fusrail_open
+xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fbdiv fbcore fusrail_open
 
 * bias monitor, a copy of the unit device
 vmon monsup 0 1.5
