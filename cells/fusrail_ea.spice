@@ -28,11 +28,14 @@ xinn2 FOLDB INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=2
 * fold sources, 4.2 uA and 36 uA a side at tt
 * Each side must source more than the whole tail, so that neither fold node
 * collapses when the pair is steered hard at wake-up. The low-range leg keeps
-* 1.27 times the tail at ss, 0 C and 2.2 V, where the ratio is least.
-xfolda0  FOLDA  PBIAS  VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=22  l=2   ad=6.38  as=6.38  pd=44.58  ps=44.58
+* at least 1.38 times the tail, at ff, 85 C and 3.0 V where the ratio is least.
+* It carries nearly three times the pair's current, so its mismatch reaches the
+* input multiplied, and at L = 2 it set most of the low range's output sigma.
+* It is drawn at 208 um2, W/L = 13 at L = 4, for half the threshold sigma.
+xfolda0  FOLDA  PBIAS  VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=52  l=4   ad=15.08 as=15.08 pd=104.58 ps=104.58
 xfolda1  FOLDA  PBIAS  FOLDAS VIN sky130_fd_pr__pfet_g5v0d10v5 w=218 l=2   ad=63.22 as=63.22 pd=436.58 ps=436.58
 xfoldasw FOLDAS RANGEB VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
-xfoldb0  FOLDB  PBIAS  VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=22  l=2   ad=6.38  as=6.38  pd=44.58  ps=44.58
+xfoldb0  FOLDB  PBIAS  VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=52  l=4   ad=15.08 as=15.08 pd=104.58 ps=104.58
 xfoldb1  FOLDB  PBIAS  FOLDBS VIN sky130_fd_pr__pfet_g5v0d10v5 w=218 l=2   ad=63.22 as=63.22 pd=436.58 ps=436.58
 xfoldbsw FOLDBS RANGEB VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
 
@@ -43,9 +46,9 @@ xcasb OUT   PCAS FOLDB VIN sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14
 xmca  MIRIN NCAS MIRA  VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58  ps=50.58
 xmcb  OUT   NCAS MIRB  VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58  ps=50.58
 
-* wide-swing mirror
-xmba MIRA MIRIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmbb MIRB MIRIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* wide-swing mirror, 400 um2 a side for the same reason
+xmba MIRA MIRIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xmbb MIRB MIRIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 
 * ==============================================================================
 * Gain string and driver replicas

@@ -33,6 +33,13 @@ xcapn CAPP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 p
 xcapp CAPP CAPP  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcapm CAPG CAPP  VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* hold on the cap gate
+* The cap's gate-drain capacitance couples the step at CAPD into CAPG when the
+* driver turns hard on, which the stack's half unit cannot pull back for about
+* 1 us. After a short EN-low pulse under load that kick doubled the start-up
+* current, so 0.4 pF of MIM holds it.
+xhold CAPG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * off state
 xoff GATE ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
