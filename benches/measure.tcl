@@ -258,6 +258,27 @@ proc measure::reach {xs ys level t0} {
     return [entry $xs $ys $level Inf $t0]
 }
 
+# Times the waveform falls below low within [x0, x1], counting only falls that
+# follow a pass of high, so that the first fall needs high reached first and
+# each further one a new pass of high.
+proc measure::fallbacks {xs ys high low x0 x1} {
+    if {!($high > $low)} {
+        error "fallbacks: high [format %g $high] is not above low [format %g $low]"
+    }
+    lassign [window $xs $ys $x0 $x1] window_x window_y
+    set armed 0
+    set count 0
+    foreach y $window_y {
+        if {$y >= $high} {
+            set armed 1
+        } elseif {$armed && $y < $low} {
+            incr count
+            set armed 0
+        }
+    }
+    return $count
+}
+
 # ==============================================================================
 # Frequency response
 # ==============================================================================

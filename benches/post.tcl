@@ -15,9 +15,13 @@ namespace eval post {
     variable full_load        10e-3
     variable range_band       1e-3
     variable event_figures    {excursion_mv shift_mv t_settle_us}
+    variable logic_switched   1.2
+    variable chatter_high     5e-3
+    variable chatter_low      1e-3
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
-                      core_ac load_release load_onset line_step supply_ramp}
+                      core_ac load_release load_onset line_step supply_ramp
+                      logic_level}
 }
 
 # ==============================================================================
@@ -388,6 +392,74 @@ proc post::bias_start {} {
         set t_edge  [measure::reach $times [dict get $table v(ensrc)] [expr {0.99 * $enable}] [lindex $times 0]]
         set t_start [measure::reach $times [dict get $table imon] [expr {0.9 * $ibias}] $t_edge]
         figure t_start_us [expr {1e6 * $t_start}]
+    }
+}
+
+# Pins at 1.8 V logic levels. The deck names its case: a wake-up (0), a slow
+# EN ramp (1), EN held low (2) and the quiescent current at no load (3).
+proc post::logic_level {} {
+    variable wake_band
+    variable quiescent_window
+    variable standby_vout_max
+    variable logic_switched
+    variable chatter_high
+    variable chatter_low
+    set names {t_wake_us chatter_count t_after_en_us ioff_ua iq_ua}
+    set columns {v(vout) imon v(en) i(vin_meter)}
+
+    if {![attempt $names {
+        set case  [dict get [values logic_level.par logic_case] logic_case]
+        set table [load logic_level.txt $columns]
+        if {$case ni {0.0 1.0 2.0 3.0}} {
+            error "unknown logic_case [format %g $case]"
+        }
+    }]} {
+        return
+    }
+    set times [dict get $table time]
+    set vout  [dict get $table v(vout)]
+    set input [dict get $table i(vin_meter)]
+    set case  [expr {int($case)}]
+
+    switch $case {
+        0 {
+            attempt t_wake_us {
+                set final [settled_end $table]
+                lassign [tail_means $table $quiescent_window v(en)] en
+                lassign [wake_time $table $final $en] t_en t_wake
+                figure t_wake_us [expr {1e6 * $t_wake}]
+            }
+        }
+        1 {
+            # Falls of the input current count until VOUT first comes within
+            # the wake band, and the settling counts from EN's pass of the
+            # level that the pin must read as high.
+            attempt {chatter_count t_after_en_us} {
+                set final   [settled_end $table]
+                set t_first [measure::cross $times $vout [expr {$final * (1.0 - $wake_band)}] rise]
+                figure chatter_count [measure::fallbacks $times $input $chatter_high $chatter_low \
+                                          [lindex $times 0] $t_first]
+                set t_en [measure::cross $times [dict get $table v(en)] $logic_switched rise]
+                set t_settle [measure::settle $times $vout $final $wake_band [lindex $times 0]]
+                figure t_after_en_us [expr {1e6 * max(0.0, $t_settle + [lindex $times 0] - $t_en)}]
+            }
+        }
+        2 {
+            attempt ioff_ua {
+                lassign [tail_means $table $quiescent_window {v(vout) i(vin_meter)}] level current
+                if {!($level < $standby_vout_max)} {
+                    error [format "output not off (vout %.4g V)" $level]
+                }
+                figure ioff_ua [expr {1e6 * abs($current)}]
+            }
+        }
+        3 {
+            attempt iq_ua {
+                lassign [tail_means $table $quiescent_window $columns] level ibias - current
+                require_alive $level $ibias
+                figure iq_ua [expr {1e6 * $current}]
+            }
+        }
     }
 }
 
