@@ -15,42 +15,52 @@ xrtop  VOUT   PGFALL VSS sky130_fd_pr__res_high_po w=0.69 l=225.36
 xrfall PGFALL PGRISE VSS sky130_fd_pr__res_high_po w=0.69 l=9.87
 xrrise PGRISE FB     VSS sky130_fd_pr__res_high_po w=0.69 l=14.54
 
-* below FB, less the seven trim units in at code 0000
+* below FB, less the seven trim units and the 8-unit switch in at code 0000
 xrmid  FB     LOWER  VSS sky130_fd_pr__res_high_po w=0.69 l=252
-xrbot  LOWER  TRIM1H VSS sky130_fd_pr__res_high_po w=0.69 l=225.42
+xrbot  LOWER  TRIM1H VSS sky130_fd_pr__res_high_po w=0.69 l=225.02
 
 * ==============================================================================
 * Trim segments
 * ==============================================================================
-* One unit is 1.788 kOhm, 0.25 % of the output. SHORT1, SHORT2 and SHORT4 short
-* 1, 2 and 4 units and raise the output. SHORT8 shorts the 8-unit segment at
-* code 0000 and inserts it when TRIM3 is high. Every switch sits within 0.14 V
-* of VSS, so it has the whole input less that as gate drive.
+* SHORT1, SHORT2 and SHORT4 short 1, 2 and 4 units and raise the output.
+* SHORT8 shorts the 8-unit segment at code 0000 and inserts it when TRIM3 is
+* high. Every switch sits within 0.14 V of VSS, so it has the whole input less
+* that as gate drive.
+*
+* A unit is 1.808 kOhm, of which one switch unit takes back 19 Ohm, so a step
+* is 0.25 % of the output. res_high_po of w = 2.85 is 143.3 Ohm plus
+* 114.08 Ohm/um at tt. At that width a unit's mismatch sigma is 0.4 %, against
+* 2 % at w = 0.69, where the contact head is a quarter of a unit.
 
-xru1a TRIM1H TRIM2H VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
+* segments
+xru1a TRIM1H TRIM2H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
 
-xru2a TRIM2H RU2    VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru2b RU2    TRIM4H VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
+xru2a TRIM2H RU2    VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru2b RU2    TRIM4H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
 
-xru4a TRIM4H RU4A   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru4b RU4A   RU4B   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru4c RU4B   RU4C   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru4d RU4C   TRIM8H VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
+xru4a TRIM4H RU4A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru4b RU4A   RU4B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru4c RU4B   RU4C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru4d RU4C   TRIM8H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
 
-xru8a TRIM8H RU8A   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8b RU8A   RU8B   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8c RU8B   RU8C   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8d RU8C   RU8D   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8e RU8D   RU8E   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8f RU8E   RU8F   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8g RU8F   RU8G   VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
-xru8h RU8G   VSS    VSS sky130_fd_pr__res_high_po w=0.69 l=2.68
+xru8a TRIM8H RU8A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8b RU8A   RU8B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8c RU8B   RU8C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8d RU8C   RU8D   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8e RU8D   RU8E   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8f RU8E   RU8F   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8g RU8F   RU8G   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8h RU8G   VSS    VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
 
-* switches, about 80 Ohm on at tt, a twentieth of a unit
-xsw1 TRIM1H SHORT1 TRIM2H VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xsw2 TRIM2H SHORT2 TRIM4H VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xsw4 TRIM4H SHORT4 TRIM8H VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xsw8 TRIM8H SHORT8 VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* switches
+* Each switch's on-resistance is in proportion to the segment it shorts, so
+* the 1-unit switch is the widest. A code's resistance is then a constant less
+* its value times (unit less 19 Ohm), and every step is alike. With equal
+* switches the steps would differ by up to three switch resistances.
+xsw1 TRIM1H SHORT1 TRIM2H VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=328.9 ps=328.9
+xsw2 TRIM2H SHORT2 TRIM4H VSS sky130_fd_pr__nfet_g5v0d10v5 w=80  l=0.5 nf=8  ad=23.2 as=23.2 pd=164.6 ps=164.6
+xsw4 TRIM4H SHORT4 TRIM8H VSS sky130_fd_pr__nfet_g5v0d10v5 w=40  l=0.5 nf=4  ad=11.6 as=11.6 pd=82.3  ps=82.3
+xsw8 TRIM8H SHORT8 VSS    VSS sky130_fd_pr__nfet_g5v0d10v5 w=20  l=0.5 nf=2  ad=5.8  as=5.8  pd=41.2  ps=41.2
 
 * ==============================================================================
 * Feed-forward
