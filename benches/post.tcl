@@ -15,9 +15,14 @@ namespace eval post {
     variable full_load        10e-3
     variable range_band       1e-3
     variable event_figures    {excursion_mv shift_mv t_settle_us}
+    variable trim_target      1.8
+    variable trim_window      0.2e-6
+    variable trim_glitch      50e-9
+    variable trim_rail_margin 0.1
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
-                      core_ac load_release load_onset line_step supply_ramp}
+                      core_ac load_release load_onset line_step supply_ramp
+                      trim}
 }
 
 # ==============================================================================
@@ -460,6 +465,141 @@ proc post::psrr {} {
     }
     attempt psrr_100k_db {
         figure psrr_100k_db [expr {-[measure::gain_db $freqs $re $im $psrr_frequency]}]
+    }
+}
+
+# ==============================================================================
+# Trim
+# ==============================================================================
+
+# Pin code (TRIM3 is bit 3) at every sample, against half the highest level
+# that any pin reaches.
+proc post::trim_pin_codes {table} {
+    set pins [lmap bit {0 1 2 3} {dict get $table v(trim$bit)}]
+    set high [tcl::mathfunc::max {*}[lmap pin $pins {tcl::mathfunc::max {*}$pin}]]
+    if {!($high > 0.0)} {
+        error "no TRIM pin is ever high"
+    }
+    set threshold [expr {0.5 * $high}]
+    set codes {}
+    foreach p0 [lindex $pins 0] p1 [lindex $pins 1] p2 [lindex $pins 2] p3 [lindex $pins 3] {
+        lappend codes [expr {($p0 > $threshold) + 2 * ($p1 > $threshold)
+                             + 4 * ($p2 > $threshold) + 8 * ($p3 > $threshold)}]
+    }
+    return $codes
+}
+
+# The dwells of the code walk, as a dict from pin code to the time of the
+# dwell's last sample. A code held for less than trim_glitch is a pin edge
+# caught part of the way and is skipped. Every code must be held exactly once,
+# for at least twice trim_window.
+proc post::trim_dwells {table} {
+    variable trim_glitch
+    variable trim_window
+    set times [dict get $table time]
+    set codes [trim_pin_codes $table]
+
+    # runs of one code, as {code first_time last_time}
+    set runs {}
+    set start 0
+    set count [llength $codes]
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i == $count || [lindex $codes $i] != [lindex $codes $start]} {
+            lappend runs [list [lindex $codes $start] [lindex $times $start] [lindex $times $i-1]]
+            set start $i
+        }
+    }
+
+    set dwells [dict create]
+    foreach run $runs {
+        lassign $run code first last
+        if {$last - $first < $trim_glitch && [llength $runs] > 1} {
+            continue
+        }
+        if {[dict exists $dwells $code]} {
+            error "code [trim_bits $code] is held twice"
+        }
+        if {$last - $first < 2.0 * $trim_window} {
+            error [format "code %s is held for only %.3g s" [trim_bits $code] [expr {$last - $first}]]
+        }
+        dict set dwells $code [list $first $last]
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $dwells $code]} {
+            error "code [trim_bits $code] is never held"
+        }
+    }
+    return $dwells
+}
+
+proc post::trim_bits {code} {
+    return [format %d%d%d%d [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] \
+                [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+}
+
+# Output over the 16 codes at one load, read over the last trim_window of each
+# dwell. Steps and ranges are in % of the output at code 0000, errors in % of
+# trim_target, and the best code is given by its two's-complement value. The
+# EA's rail is its highest output during wake-up, before the first change of
+# code.
+proc post::trim {} {
+    variable trim_target
+    variable trim_window
+    variable trim_rail_margin
+    set pins  {v(trim0) v(trim1) v(trim2) v(trim3)}
+    set table [load trim.txt [concat {v(vout) imon eaout} $pins]]
+    set times [dict get $table time]
+    set names {step_pct range_up_pct range_down_pct untrimmed_error_pct
+               trimmed_error_pct best_code end_code rail_margin_mv}
+
+    attempt $names {
+        set dwells [trim_dwells $table]
+
+        # readings in value order, 1000 up to 0111
+        set readings {}
+        foreach value {-8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} {
+            set code [expr {$value & 15}]
+            set last [lindex [dict get $dwells $code] 1]
+            set reading [lmap column {v(vout) imon eaout} {
+                measure::mean $times [dict get $table $column] [expr {$last - $trim_window}] $last
+            }]
+            lassign $reading vout ibias
+            if {![measure::bias_alive $ibias]} {
+                error [format "bias not alive at code %s (ibias %.4g A)" [trim_bits $code] $ibias]
+            }
+            dict set readings $value $reading
+        }
+        lassign [dict get $readings 0] vout_nominal ibias_nominal
+        require_alive $vout_nominal $ibias_nominal "code 0000"
+
+        # code 0111 must leave the EA short of its rail
+        set first_end [tcl::mathfunc::min {*}[lmap {code span} $dwells {lindex $span 1}]]
+        set rail [measure::extreme $times [dict get $table eaout] [lindex $times 0] $first_end max]
+        set margin [expr {$rail - [lindex [dict get $readings 7] 2]}]
+        if {$margin < $trim_rail_margin} {
+            error [format "code 0111 out of regulation (EA output %.4g V, %.4g V below its rail)" \
+                       [lindex [dict get $readings 7] 2] $margin]
+        }
+
+        # best code, the one nearest the target
+        set best 0
+        dict for {value reading} $readings {
+            if {abs([lindex $reading 0] - $trim_target) < abs([lindex [dict get $readings $best] 0] - $trim_target)} {
+                set best $value
+            }
+        }
+
+        set vouts [lmap {value reading} $readings {lindex $reading 0}]
+        foreach lower [lrange $vouts 0 end-1] upper [lrange $vouts 1 end] {
+            figure step_pct [expr {100.0 * ($upper - $lower) / $vout_nominal}]
+        }
+        figure range_up_pct        [expr {100.0 * ([lindex $vouts end] - $vout_nominal) / $vout_nominal}]
+        figure range_down_pct      [expr {100.0 * ($vout_nominal - [lindex $vouts 0]) / $vout_nominal}]
+        figure untrimmed_error_pct [expr {100.0 * ($vout_nominal - $trim_target) / $trim_target}]
+        figure trimmed_error_pct   [expr {100.0 * ([lindex [dict get $readings $best] 0] - $trim_target) / $trim_target}]
+        figure best_code           $best
+        figure end_code            [expr {$best in {-8 7}}]
+        figure rail_margin_mv      [expr {1000.0 * $margin}]
     }
 }
 

@@ -14,6 +14,7 @@ source [file join $root benches measure.tcl]
 
 # A case holds one action line (bench NAME, or call PROC ARG...) and then
 # expectations: "NAME = VALUE TOLERANCE", "withheld ?NAME?", "error ?PATTERN?".
+# A bench figure printed more than once is given once for each time, in order.
 proc parse_expect {path} {
     set action ""
     set figures {}
@@ -54,7 +55,7 @@ proc parse_expect {path} {
                 if {![regexp {^(\S+)\s*=\s*(\S+)\s+(\S+)$} $line -> name value tolerance]} {
                     error "$path: cannot read \"$line\""
                 }
-                dict set figures $name [list $value $tolerance]
+                dict lappend figures $name [list $value $tolerance]
             }
         }
     }
@@ -112,7 +113,7 @@ proc run_bench {folder bench expect} {
             continue
         }
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set printed $name $value
+            dict lappend printed $name $value
         } elseif {[string match "withheld:*" $line]} {
             lappend withheld_lines $line
         } else {
@@ -141,7 +142,16 @@ proc run_bench {folder bench expect} {
         if {![dict exists $printed $name]} {
             error "$name not printed"
         }
-        close_enough $name [dict get $printed $name] {*}$expected
+        set values [dict get $printed $name]
+        if {[llength $values] != [llength $expected]} {
+            error "$name printed [llength $values] times, expected [llength $expected]"
+        }
+        set index 0
+        foreach value $values pair $expected {
+            incr index
+            set label [expr {[llength $expected] > 1 ? "$name ($index)" : $name}]
+            close_enough $label $value {*}$pair
+        }
     }
     foreach name [dict keys $printed] {
         if {![dict exists [dict get $expect figures] $name]} {
@@ -202,7 +212,10 @@ proc run_call {folder words expect} {
         error "error: $result"
     }
     dict for {name expected} [dict get $expect figures] {
-        close_enough $name [result_field $result $name] {*}$expected
+        if {[llength $expected] != 1} {
+            error "$name expected more than once"
+        }
+        close_enough $name [result_field $result $name] {*}[lindex $expected 0]
     }
 }
 
