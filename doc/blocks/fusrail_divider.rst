@@ -159,6 +159,8 @@ The divider leaves the regulator's other rows at tt as they were on the schemati
 
 The trim bench wakes the regulator at code 1000 and walks the codes in value order up to 0111, one every 2 us from 25 us, in one transient, so that each mismatch sample keeps one draw over all codes. The measure reads the codes from the TRIM pins themselves. It withholds every figure unless the regulator is alive at code 0000 (output within 1.5 % of 1.8 V and the bias running), the bias runs at every code, and the EA output at 0111 stays at least 0.1 V below the highest level it reaches during wake-up.
 
+On the schematic core at tt, the bench gives no figure with EN held low (`--at enable=0`, bias not alive at code 1000) nor on a copy with the divider reversed (2.108 V at code 0000), both run with `signoff sim signoff/fusrail.toml trim --corner tt --schematic -j 2 --samples 0`.
+
 The planted fault trim_segments_swapped puts the 2-unit and 4-unit segments on each other's switch. On a patched copy, the trim bench at tt gives steps of -0.787 % (0011 to 0100) and -0.698 % (1011 to 1100), and the trim_step row fails, while both range rows still pass.
 
 The trim rows have not yet been run on the extracted core, whose layout does not yet hold the input stages, nor at the crossings.
