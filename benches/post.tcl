@@ -489,10 +489,10 @@ proc post::trim_pin_codes {table} {
     return $codes
 }
 
-# The dwells of the code walk, as a dict from pin code to the time of the
-# dwell's last sample. A code held for less than trim_glitch is a pin edge
-# caught part of the way and is skipped. Every code must be held exactly once,
-# for at least twice trim_window.
+# The dwells of the code walk, as a dict from pin code to the times of the
+# dwell's first and last samples. A code held for less than trim_glitch is a
+# pin edge caught part of the way and is skipped. Every code must be held
+# exactly once, for at least twice trim_window.
 proc post::trim_dwells {table} {
     variable trim_glitch
     variable trim_window
