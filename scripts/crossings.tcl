@@ -4,7 +4,7 @@
 
 namespace eval crossings {
     variable config   benches/crossings.toml
-    variable benches  {regulate wake stability load_step psrr bias_start reenable}
+    variable benches  {regulate wake stability load_step psrr bias_start reenable logic_level trim power_good}
     variable corners  {ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high tt_rc_high tt_rc_low}
     variable ci_corners {tt ss_cold ff_hot}
     variable out      build/crossings
@@ -179,7 +179,7 @@ proc crossings::write {tables sources commands changes change_command change_sou
     append text "This file is written by `make crossings` from fresh runs. Do not edit it by hand.\n\n"
 
     append text "1. Crossings\n------------\n\n"
-    append text "The short benches were run once at each crossing of process, input, temperature and passives that the CI corners leave out. "
+    append text "The short benches were run once, without mismatch samples, at each crossing of process, input, temperature and passives that the CI corners leave out. "
     append text "Each cell gives the worst figure of the row at that corner, marked with the netlist of the core that the run simulated (its schematic, or its extracted layout). The gate buffer, pass device and divider are always schematic. "
     append text "The crossings are the following.\n\n"
     set conditions [read_corners $config]
@@ -246,7 +246,7 @@ proc crossings::main {} {
     set commands {}
     foreach corner $corners {
         set folder [file join $out $corner]
-        dict set commands $corner [simulate [list {*}$benches --corner $corner --out $folder]]
+        dict set commands $corner [simulate [list {*}$benches --corner $corner --samples 0 --out $folder]]
         dict set tables $corner [read_table [file join $folder spec table.md]]
         dict set sources $corner [core_netlist $folder]
     }
