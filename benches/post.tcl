@@ -15,9 +15,16 @@ namespace eval post {
     variable full_load        10e-3
     variable range_band       1e-3
     variable event_figures    {excursion_mv shift_mv t_settle_us}
+    variable pg_high_fraction 0.5
+    variable pg_early_level   0.96
+    variable pg_kick_window   1e-6
+    variable input_least      2.1
+    variable input_start_max  0.1
+    variable trim_step        0.0025
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
-                      core_ac load_release load_onset line_step supply_ramp}
+                      core_ac load_release load_onset line_step supply_ramp
+                      power_good}
 }
 
 # ==============================================================================
@@ -460,6 +467,175 @@ proc post::psrr {} {
     }
     attempt psrr_100k_db {
         figure psrr_100k_db [expr {-[measure::gain_db $freqs $re $im $psrr_frequency]}]
+    }
+}
+
+# ==============================================================================
+# Power good
+# ==============================================================================
+
+# Largest magnitude of a waveform over a span.
+proc post::magnitude {times values t0 t1} {
+    set high [measure::extreme $times $values $t0 $t1 max]
+    set low  [measure::extreme $times $values $t0 $t1 min]
+    return [expr {max(abs($high), abs($low))}]
+}
+
+# Kick at one PG edge: VREF's largest distance from its level over the window
+# before, and VOUT's largest distance from the line through its values at the
+# window's ends, so that a slow ramp of the output reads as no kick.
+proc post::pg_kick {table t_edge} {
+    variable pg_kick_window
+    set times [dict get $table time]
+    set vref  [dict get $table v(vref)]
+    set vout  [dict get $table v(vout)]
+    set t0 [expr {$t_edge - $pg_kick_window}]
+    set t1 [expr {$t_edge + $pg_kick_window}]
+
+    set level [measure::mean $times $vref [expr {$t0 - $pg_kick_window}] $t0]
+    lassign [measure::window $times $vref $t0 $t1] span_times span_vref
+    set vref_kick [tcl::mathfunc::max {*}[lmap value $span_vref {expr {abs($value - $level)}}]]
+
+    set v0 [measure::at $times $vout $t0]
+    set v1 [measure::at $times $vout $t1]
+    lassign [measure::window $times $vout $t0 $t1] span_times span_vout
+    set vout_kick [tcl::mathfunc::max {*}[lmap time $span_times value $span_vout {
+        expr {abs($value - $v0 - ($v1 - $v0) * ($time - $t0) / ($t1 - $t0))}
+    }]]
+    return [list $vref_kick $vout_kick]
+}
+
+# Nominal output at a trim code, in two's complement with TRIM3 as sign.
+proc post::trim_target {code} {
+    variable trim_step
+    if {!($code >= 0 && $code <= 15 && $code == round($code))} {
+        error "trim code $code is not 0 to 15"
+    }
+    set step [expr {$code >= 8 ? $code - 16 : $code}]
+    return [expr {1.8 * (1.0 + $trim_step * $step)}]
+}
+
+# Mean output and bias over a span, which must find the regulator alive at
+# its code's own output.
+proc post::trimmed_output {table code t0 t1 where} {
+    set times [dict get $table time]
+    set vout  [measure::mean $times [dict get $table v(vout)] $t0 $t1]
+    set ibias [measure::mean $times [dict get $table imon] $t0 $t1]
+    require_alive [expr {$vout * 1.8 / [trim_target $code]}] $ibias $where
+    return $vout
+}
+
+# The overload starts where the forced level leaves its first value. PG must
+# be high in regulation before it and at the end, fall on the way down and
+# rise again on the way up. Thresholds are percentages of the output settled
+# before the overload.
+proc post::pg_thresholds {table} {
+    variable settle_window
+    variable pg_high_fraction
+    set times [dict get $table time]
+    set vout  [dict get $table v(vout)]
+    set pg    [dict get $table v(pg)]
+    set force [dict get $table v(force)]
+    set code  [lindex [dict get $table v(code)] 0]
+    set end   [lindex $times end]
+
+    attempt {pg_rise_pct pg_fall_pct pg_hysteresis_pct kick_vref_mv kick_vout_mv} {
+        set low    [measure::extreme $times $force [lindex $times 0] $end min]
+        set t_over [edge_start $times $force [lindex $force 0] $low]
+        set before [trimmed_output $table $code [expr {$t_over - $settle_window}] $t_over "the overload"]
+        trimmed_output $table $code [expr {$end - $settle_window}] $end "the end"
+        set level  [expr {$pg_high_fraction * $before}]
+        set pg_before [measure::mean $times $pg [expr {$t_over - $settle_window}] $t_over]
+        if {!($pg_before > $level)} {
+            error [format "PG not high in regulation (%.4g V)" $pg_before]
+        }
+        set pg_end [measure::mean $times $pg [expr {$end - $settle_window}] $end]
+        if {!($pg_end > $level)} {
+            error [format "PG not high at the end (%.4g V)" $pg_end]
+        }
+
+        set t_fall [measure::cross $times $pg $level fall $t_over]
+        set t_rise [measure::cross $times $pg $level rise $t_fall]
+        set rise [expr {100.0 * [measure::at $times $vout $t_rise] / $before}]
+        set fall [expr {100.0 * [measure::at $times $vout $t_fall] / $before}]
+        lassign [pg_kick $table $t_fall] vref_fall vout_fall
+        lassign [pg_kick $table $t_rise] vref_rise vout_rise
+
+        figure pg_rise_pct       $rise
+        figure pg_fall_pct       $fall
+        figure pg_hysteresis_pct [expr {$rise - $fall}]
+        figure kick_vref_mv      [expr {1000.0 * max($vref_fall, $vref_rise)}]
+        figure kick_vout_mv      [expr {1000.0 * max($vout_fall, $vout_rise)}]
+    }
+}
+
+# PG's first rise after EN against the output's last entry within wake_band
+# of final. A PG that rises early reads 0 us late, and is caught by its level
+# before the output first passes pg_early_level of final.
+proc post::pg_wake {table} {
+    variable settle_window
+    variable pg_high_fraction
+    variable pg_early_level
+    set times [dict get $table time]
+    set vout  [dict get $table v(vout)]
+    set pg    [dict get $table v(pg)]
+
+    if {![attempt {pg_late_us pg_early_v pg_wake_level_pct} {
+        lassign [tail_means $table $settle_window {v(vout) imon v(en)}] final ibias en
+        require_alive $final $ibias "the end"
+        lassign [wake_time $table $final $en] t_en t_wake
+        set t_early [measure::cross $times $vout [expr {$pg_early_level * $final}] rise $t_en]
+    }]} {
+        return
+    }
+    figure pg_early_v [magnitude $times $pg [lindex $times 0] $t_early]
+
+    attempt {pg_late_us pg_wake_level_pct} {
+        set t_pg [measure::cross $times $pg [expr {$pg_high_fraction * $final}] rise $t_en]
+        set pg_end [lindex [tail_means $table $settle_window v(pg)] 0]
+        if {!($pg_end > $pg_high_fraction * $final)} {
+            error [format "PG not high at the end (%.4g V)" $pg_end]
+        }
+        figure pg_late_us        [expr {1e6 * max(0.0, $t_pg - $t_en - $t_wake)}]
+        figure pg_wake_level_pct [expr {100.0 * [measure::at $times $vout $t_pg] / $final}]
+    }
+}
+
+# EN low throughout, with the input steady (case 2) or ramped from 0 (case 3).
+# The output must stay off and the input must end in range.
+proc post::pg_disabled {table ramp} {
+    variable standby_vout_max
+    variable input_least
+    variable input_start_max
+    set times [dict get $table time]
+    set start [lindex $times 0]
+    set end   [lindex $times end]
+
+    attempt pg_off_v {
+        set input [dict get $table v(vin)]
+        if {!([lindex $input end] >= $input_least)} {
+            error [format "input ends at %.4g V" [lindex $input end]]
+        }
+        if {$ramp && !([lindex $input 0] <= $input_start_max)} {
+            error [format "input ramp starts at %.4g V" [lindex $input 0]]
+        }
+        set vout [measure::extreme $times [dict get $table v(vout)] $start $end max]
+        if {!($vout < $standby_vout_max)} {
+            error [format "output not off (vout %.4g V)" $vout]
+        }
+        figure pg_off_v [magnitude $times [dict get $table v(pg)] $start $end]
+    }
+}
+
+proc post::power_good {} {
+    set table [load power_good.txt {v(vout) imon v(en) v(pg) v(vref) v(vin) v(force) v(case) v(code)}]
+    set case [lindex [dict get $table v(case)] 0]
+    switch -- $case {
+        0.0     {pg_thresholds $table}
+        1.0     {pg_wake $table}
+        2.0     {pg_disabled $table 0}
+        3.0     {pg_disabled $table 1}
+        default {error "power_good.txt: unknown case $case"}
     }
 }
 
