@@ -22,11 +22,11 @@ xfall DTAP PGFALL TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32
 xtailr TAILR NBIAS FOOTR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xtailf TAILF NBIAS FOOTF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
-* keep-alive, a tenth of the tail in the pair that is switched off
+* keep-alive, a twentieth of the tail in the pair that is switched off
 * An idle common source left to float rises 0.4 V above its working level,
 * and pulling it back down at a PG edge kicks the taps and VREF.
-xkeepr TAILR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkeepf TAILF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkeepr TAILR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkeepf TAILF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * tail switches, GR on while PG is low and GF while it is high
 xswr FOOTR GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
