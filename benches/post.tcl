@@ -525,10 +525,23 @@ proc post::trimmed_output {table code t0 t1 where} {
     return $vout
 }
 
-# The overload starts where the forced level leaves its first value. PG must
-# be high in regulation before it and at the end, fall on the way down and
-# rise again on the way up. Thresholds are percentages of the output settled
-# before the overload.
+# Crossings of level either way after t0.
+proc post::crossings {times values level t0} {
+    lassign [measure::window $times $values $t0 [lindex $times end]] span_times span_values
+    set count 0
+    foreach a [lrange $span_values 0 end-1] b [lrange $span_values 1 end] {
+        if {($a < $level) != ($b < $level)} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# The overload starts where the forced level leaves its first value, and its
+# release where the level leaves its bottom. PG must be high in regulation
+# before the overload and at the end. Its first fall after the start and its
+# first rise after the release give the thresholds, as percentages of the
+# output settled before the overload, and every edge in between is counted.
 proc post::pg_thresholds {table} {
     variable settle_window
     variable pg_high_fraction
@@ -539,9 +552,12 @@ proc post::pg_thresholds {table} {
     set code  [lindex [dict get $table v(code)] 0]
     set end   [lindex $times end]
 
-    attempt {pg_rise_pct pg_fall_pct pg_hysteresis_pct kick_vref_mv kick_vout_mv} {
+    attempt {pg_rise_pct pg_fall_pct pg_hysteresis_pct pg_edges kick_vref_mv kick_vout_mv} {
+        set first  [lindex $force 0]
         set low    [measure::extreme $times $force [lindex $times 0] $end min]
-        set t_over [edge_start $times $force [lindex $force 0] $low]
+        set t_over [edge_start $times $force $first $low]
+        set t_low  [measure::cross $times $force [expr {$low + 0.01 * ($first - $low)}] fall $t_over]
+        set t_up   [edge_start $times $force $low $first $t_low]
         set before [trimmed_output $table $code [expr {$t_over - $settle_window}] $t_over "the overload"]
         trimmed_output $table $code [expr {$end - $settle_window}] $end "the end"
         set level  [expr {$pg_high_fraction * $before}]
@@ -555,7 +571,10 @@ proc post::pg_thresholds {table} {
         }
 
         set t_fall [measure::cross $times $pg $level fall $t_over]
-        set t_rise [measure::cross $times $pg $level rise $t_fall]
+        if {!($t_fall < $t_up)} {
+            error [format "PG falls only after the release, at %.4g s" $t_fall]
+        }
+        set t_rise [measure::cross $times $pg $level rise $t_up]
         set rise [expr {100.0 * [measure::at $times $vout $t_rise] / $before}]
         set fall [expr {100.0 * [measure::at $times $vout $t_fall] / $before}]
         lassign [pg_kick $table $t_fall] vref_fall vout_fall
@@ -564,6 +583,7 @@ proc post::pg_thresholds {table} {
         figure pg_rise_pct       $rise
         figure pg_fall_pct       $fall
         figure pg_hysteresis_pct [expr {$rise - $fall}]
+        figure pg_edges          [crossings $times $pg $level $t_over]
         figure kick_vref_mv      [expr {1000.0 * max($vref_fall, $vref_rise)}]
         figure kick_vout_mv      [expr {1000.0 * max($vout_fall, $vout_rise)}]
     }
