@@ -8,8 +8,9 @@
 * Input pairs
 * ==============================================================================
 * One pair compares VREF with PGRISE while PG is low and the other VREF with
-* PGFALL while PG is high. PG switches their tails at the foot, where the
-* switches have the whole input as gate drive, so no switch sits at a tap.
+* PGFALL while PG is high. PG switches their tails below the common sources,
+* where the switches have nearly the whole input as gate drive, so no switch
+* sits at a tap.
 
 * 64 um2 a device for 1.5 mV of pair sigma, at L = 8 for a small overlap
 * capacitance from the drains into the taps
@@ -19,8 +20,11 @@ xreff DREF VREFC  TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32
 xfall DTAP PGFALL TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * tails, half a unit each from NBIAS
-xtailr TAILR NBIAS FOOTR VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xtailf TAILF NBIAS FOOTF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* The switches sit on the tails' drains. On their sources, the step as a
+* switch closes would reach NBIAS through the tails' gates and dip the whole
+* macro's bias by 10 % at every PG edge.
+xtailr FOOTR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xtailf FOOTF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * keep-alive, a twentieth of the tail in the pair that is switched off
 * An idle common source left to float rises 0.4 V above its working level,
@@ -29,8 +33,8 @@ xkeepr TAILR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.
 xkeepf TAILF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * tail switches, GR on while PG is low and GF while it is high
-xswr FOOTR GR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswf FOOTF GF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswr TAILR GR FOOTR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswf TAILF GF FOOTF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * diode loads
 * Both drains stay within a few tens of mV of their working level, so the
