@@ -43,6 +43,8 @@ vforce force 0 pwl(0 {force_off} {force_t0} {force_off} {force_t0 + 2u} {force_h
 +                  {force_t2} {force_high} {force_t2 + 2u} {force_off})
 .param pg_stop={pg_case == 0 ? force_t2 + 32u : (pg_case == 1 ? 40u : (pg_case == 2 ? 20u : 120u))}
 .csparam pg_stop={pg_stop}
+* The square is written as a product. Written with ^ under the sign-off
+* start-up file, the operating point came out with the output at 1.9 V.
 bover  capn  0 i = {force_g} * 0.5 * (v(capn) - v(force) + sqrt((v(capn) - v(force)) * (v(capn) - v(force)) + 1e-8))
 
 xdut vin 0 en range trim0 trim1 trim2 trim3 vref vout pg fusrail

@@ -21,8 +21,8 @@ xfall DTAP PGFALL TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32
 
 * tails, half a unit each from NBIAS
 * The switches sit on the tails' drains. On their sources, the step as a
-* switch closes would reach NBIAS through the tails' gates and dip the whole
-* macro's bias by 10 % at every PG edge.
+* switch closes would reach NBIAS through the tails' gates and dip it by about
+* 6 mV at every PG edge.
 xtailr FOOTR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xtailf FOOTF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
