@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# fusrail_core.tcl  Magic layout of the bias and EA core
+# fusrail_core.tcl  Magic layout of the input stages, bias and EA
 # ------------------------------------------------------------------------------
 
 # ==============================================================================
@@ -9,13 +9,60 @@
 # MOS rows hold the total W and L in um, the fingers of one drawn unit and the
 # number of units, then drain, gate and source. W is split evenly over the
 # units and fingers. Resistors hold w, l and snake segments, then both ends.
-# Names and nets are the schematic's, with the EA's INP, INN and OUT on VREF, FB and EAOUT. Dummies
-# (names from d) tie every terminal to their rail, so that LVS drops them.
+# Names and nets are the schematic's, with the EA's INP, INN and OUT on VREF,
+# FB and EAOUT. Dummies (names from d) tie every terminal to their rail, so
+# that LVS drops them.
+
+# input stages
+array set device {
+    xenin     {n   1     1     1   1   ENX    EN     VSS}
+    xenpu1    {p   0.42  20    1   1   ENX    VSS    ENP1}
+    xenpu2    {p   0.42  20    1   1   ENP1   VSS    ENP2}
+    xenpu3    {p   0.42  20    1   1   ENP2   VSS    ENP3}
+    xenpu4    {p   0.42  20    1   1   ENP3   VSS    VIN}
+    xenhy     {p   0.42  10    1   1   ENX    ENI    VIN}
+    xeni1p    {p   4     1     2   1   ENI    ENX    VIN}
+    xeni1n    {n   2     1     2   1   ENI    ENX    VSS}
+    xenb1p    {p   4     1     2   1   ENB    ENI    VIN}
+    xenb1n    {n   2     1     2   1   ENB    ENI    VSS}
+    xrgin     {n   1     3     1   1   RGX    RANGE  RGS}
+    xrgen     {n   1     1     1   1   RGS    ENI    VSS}
+    xrgpu     {p   0.42  6     1   1   RGX    PBIAS  VIN}
+    xrgoff    {p   0.42  1     1   1   RGX    ENI    VIN}
+    xrgp      {p   2     1     1   1   RANGEI RGX    VIN}
+    xrgn      {n   1     1     1   1   RANGEI RGX    VSS}
+    xt0in     {n   1     3     1   1   T0X    TRIM0  T0S}
+    xt0en     {n   1     1     1   1   T0S    ENI    VSS}
+    xt0pu     {p   0.42  6     1   1   T0X    PBIAS  VIN}
+    xt0off    {p   0.42  1     1   1   T0X    ENI    VIN}
+    xt0p      {p   2     1     1   1   SHORT1 T0X    VIN}
+    xt0n      {n   1     1     1   1   SHORT1 T0X    VSS}
+    xt1in     {n   1     3     1   1   T1X    TRIM1  T1S}
+    xt1en     {n   1     1     1   1   T1S    ENI    VSS}
+    xt1pu     {p   0.42  6     1   1   T1X    PBIAS  VIN}
+    xt1off    {p   0.42  1     1   1   T1X    ENI    VIN}
+    xt1p      {p   2     1     1   1   SHORT2 T1X    VIN}
+    xt1n      {n   1     1     1   1   SHORT2 T1X    VSS}
+    xt2in     {n   1     3     1   1   T2X    TRIM2  T2S}
+    xt2en     {n   1     1     1   1   T2S    ENI    VSS}
+    xt2pu     {p   0.42  6     1   1   T2X    PBIAS  VIN}
+    xt2off    {p   0.42  1     1   1   T2X    ENI    VIN}
+    xt2p      {p   2     1     1   1   SHORT4 T2X    VIN}
+    xt2n      {n   1     1     1   1   SHORT4 T2X    VSS}
+    xt3in     {n   1     3     1   1   T3X    TRIM3  T3S}
+    xt3en     {n   1     1     1   1   T3S    ENI    VSS}
+    xt3pu     {p   0.42  6     1   1   T3X    PBIAS  VIN}
+    xt3off    {p   0.42  1     1   1   T3X    ENI    VIN}
+    xt3ap     {p   2     1     1   1   T3N    T3X    VIN}
+    xt3bp     {p   2     1     1   1   T3N    ENI    VIN}
+    xt3an     {n   2     1     2   1   T3N    T3X    T3M}
+    xt3bn     {n   2     1     2   1   T3M    ENI    VSS}
+    xt3p      {p   2     1     1   1   SHORT8 T3N    VIN}
+    xt3n      {n   1     1     1   1   SHORT8 T3N    VSS}
+}
 
 # bias
 array set device {
-    xenp      {p   1     0.5   1   1   ENB    EN     VIN}
-    xenn      {n   0.5   0.5   1   1   ENB    EN     VSS}
     xn1       {n   10    10    1   1   NBIAS  NBIAS  VSS}
     xn2a      {n   5     5     1   1   PMIR   NBIAS  RS}
     xn2b      {n   5     5     1   1   PMIR   NBIAS  RS}
@@ -25,7 +72,7 @@ array set device {
     xn2f      {n   5     5     1   1   PMIR   NBIAS  RS}
     xn2g      {n   5     5     1   1   PMIR   NBIAS  RS}
     xn2h      {n   5     5     1   1   PMIR   NBIAS  RS}
-    xrs       {r   0.35  238   52  -   RS     VSS}
+    xrs       {r   0.35  238   12  -   RS     VSS}
     xp1       {p   5     20    1   1   PMIR   PMIR   VIN}
     xp2a      {p   5     20    1   1   NBIAS  PMIR   VIN}
     xp2b      {p   5     20    1   1   NBIAS  PMIR   VIN}
@@ -45,35 +92,35 @@ array set device {
     xinjpb    {n   0.42  10    1   1   PBIAS  SNS    VSS}
     xoffn     {n   1     0.5   1   1   NBIAS  ENB    VSS}
     xoffnc    {n   1     0.5   1   1   NCAS   ENB    VSS}
-    xoffpm    {p   1     0.5   1   1   PMIR   EN     VIN}
-    xoffp     {p   2     0.5   1   1   PBIAS  EN     VIN}
-    xoffpc    {p   2     0.5   1   1   PCAS   EN     VIN}
+    xoffpm    {p   1     0.5   1   1   PMIR   ENI    VIN}
+    xoffp     {p   2     0.5   1   1   PBIAS  ENI    VIN}
+    xoffpc    {p   2     0.5   1   1   PCAS   ENI    VIN}
 
-    dbeta     {n   2     2     1   1   VSS    VSS    VSS}
-    dpmirror  {p   2     2     1   1   VIN    VIN    VIN}
+    dbeta     {n   5     5     1   1   VSS    VSS    VSS}
+    dpmirror  {p   5     20    1   1   VIN    VIN    VIN}
 }
 
 # error amplifier
 array set device {
-    xrinvp    {p   1     0.5   1   1   RANGEB RANGE  VIN}
-    xrinvn    {n   0.5   0.5   1   1   RANGEB RANGE  VSS}
+    xrinvp    {p   1     0.5   1   1   RANGEB RANGEI VIN}
+    xrinvn    {n   0.5   0.5   1   1   RANGEB RANGEI VSS}
     xtail0    {n   6     2     1   1   TAIL   NBIAS  VSS}
     xtail1    {n   54    2     6   1   TAIL   NBIAS  TAILS}
-    xtailsw   {n   10    0.5   2   1   TAILS  RANGE  VSS}
+    xtailsw   {n   10    0.5   2   1   TAILS  RANGEI VSS}
     xinp1     {n   100   1     10  1   FOLDA  VREF   TAIL}
     xinp2     {n   100   1     10  1   FOLDA  VREF   TAIL}
     xinn1     {n   100   1     10  1   FOLDB  FB     TAIL}
     xinn2     {n   100   1     10  1   FOLDB  FB     TAIL}
     xfolda0   {p   22    2     1   2   FOLDA  PBIAS  VIN}
-    xfolda1   {p   218   2     5   4   FOLDA  PBIAS  FOLDAS}
+    xfolda1   {p   218   2     4   4   FOLDA  PBIAS  FOLDAS}
     xfoldasw  {p   20    0.5   4   1   FOLDAS RANGEB VIN}
     xfoldb0   {p   22    2     1   2   FOLDB  PBIAS  VIN}
-    xfoldb1   {p   218   2     5   4   FOLDB  PBIAS  FOLDBS}
+    xfoldb1   {p   218   2     4   4   FOLDB  PBIAS  FOLDBS}
     xfoldbsw  {p   20    0.5   4   1   FOLDBS RANGEB VIN}
     xcasa     {p   50    0.5   4   2   MIRIN  PCAS   FOLDA}
     xcasb     {p   50    0.5   4   2   EAOUT  PCAS   FOLDB}
-    xmca      {n   25    0.5   4   2   MIRIN  NCAS   MIRA}
-    xmcb      {n   25    0.5   4   2   EAOUT  NCAS   MIRB}
+    xmca      {n   25    0.5   2   2   MIRIN  NCAS   MIRA}
+    xmcb      {n   25    0.5   2   2   EAOUT  NCAS   MIRB}
     xmba      {n   50    2     4   2   MIRA   MIRIN  VSS}
     xmbb      {n   50    2     4   2   MIRB   MIRIN  VSS}
     xrgain0a  {r   0.35  75    4   -   EAOUT  RH1}
@@ -87,7 +134,7 @@ array set device {
     xreph1    {n   0.48  0.5   1   1   RMID   RMID   REPH1}
     xreph2    {n   0.48  0.5   1   1   REPH1  RMID   REPH2}
     xreph3    {n   0.48  0.5   1   1   REPH2  RMID   REPH3}
-    xrephsw   {n   2     0.5   1   1   REPH3  RANGE  VSS}
+    xrephsw   {n   2     0.5   1   1   REPH3  RANGEI VSS}
     xrepsrc1  {p   10    2     2   1   RMID   PBIAS  REPHS}
     xrepsw    {p   2     0.5   1   1   REPHS  RANGEB VIN}
     xrepl     {n   0.5   0.55  1   1   VREP   VREP   REPL}
@@ -96,20 +143,31 @@ array set device {
     xrepsrc0c {p   4     2     1   1   REPB   PBIAS  REPC}
     xrepsrc0d {p   4     2     1   1   REPC   PBIAS  REPD}
     xrepsrc0e {p   4     2     1   1   REPD   PBIAS  REPE}
-    xrepsrc0s {p   2     0.5   1   1   REPE   RANGE  VIN}
+    xrepsrc0s {p   2     0.5   1   1   REPE   RANGEI VIN}
     xtop1     {n   1     0.5   1   1   EAOUT  EAOUT  TOPM}
     xtop2     {n   1     0.5   1   1   TOPM   TOPM   TOPS}
     xtopsw    {n   1     0.5   1   1   TOPS   RANGEB VSS}
     xclamp    {n   1     0.5   1   1   EAOUT  ENB    VSS}
 
     dquad     {n   20    1     2   1   VSS    VSS    VSS}
-    dbeta     {n   5     5     1   1   VSS    VSS    VSS}
-    dpmirror  {p   5     20    1   1   VIN    VIN    VIN}
-    dmirror   {n   3.125 0.5   1   1   VSS    VSS    VSS}
+    dmirror   {n   6.25  0.5   1   1   VSS    VSS    VSS}
     dbase     {n   6.25  2     1   1   VSS    VSS    VSS}
-    dfold     {p   10.9  2     1   1   VIN    VIN    VIN}
+    dfold     {p   13.625 2    1   1   VIN    VIN    VIN}
     dcascode  {p   6.25  0.5   1   1   VIN    VIN    VIN}
 }
+
+# Generator options beyond the table's. The cascodes take metal1 only where
+# their stubs land, which halves the coupling between drain and source strips
+# that the EA's output sees.
+array set drawing {
+    xcasa     {viadrn 1 viasrc 1}
+    xcasb     {viadrn 1 viasrc 1}
+    xmca      {viadrn 1 viasrc 1}
+    xmcb      {viadrn 1 viasrc 1}
+}
+
+# Nets that may lie beside PBIAS, in a channel or among the trunks
+set quiet {VIN VSS NBIAS NCAS PCAS}
 
 # ==============================================================================
 # Rules and pitches
@@ -121,6 +179,7 @@ set gate_to_contact 0.145
 set gate_to_poly    {n 0.275 p 0.32}
 
 set ring_gap      1.5
+set well_gap      3.0
 set group_gap     0.34
 set group_margin  0.6
 set line_gap      0.45
@@ -129,6 +188,9 @@ set track_width   0.4
 set trunk_pitch   0.8
 set trunk_width   0.4
 set stub_width    0.28
+set gate_reach    0.8
+set channel_gap   0.6
+set row_gap       1.2
 
 # ==============================================================================
 # Drawing helpers
@@ -154,6 +216,34 @@ proc via {layer x y} {
     box values [expr {$x - $half}]um [expr {$y - $half}]um \
         [expr {$x + $half}]um [expr {$y + $half}]um
     sky130::${layer}_draw
+}
+
+# Metal1 over a ring's local interconnect, with contacts along every side of
+# the centreline rectangle. Gaps are y ranges left open on the left side,
+# where a gate leaves the ring on metal1.
+proc strap {x1 y1 x2 y2 {gaps {}}} {
+    set half 0.085
+    foreach y [list $y1 $y2] {
+        box values [grid [expr {$x1 - $half}]]um [grid [expr {$y - $half}]]um \
+            [grid [expr {$x2 + $half}]]um [grid [expr {$y + $half}]]um
+        sky130::mcon_draw horz
+    }
+    set pieces [list [list $x2 [expr {$y1 - $half}] [expr {$y2 + $half}]]]
+    set start [expr {$y1 - $half}]
+    foreach {low high} $gaps {
+        lappend pieces [list $x1 $start $low]
+        set start $high
+    }
+    lappend pieces [list $x1 $start [expr {$y2 + $half}]]
+    foreach piece $pieces {
+        lassign $piece x ya yb
+        if {$yb - $ya < 0.3} {
+            continue
+        }
+        box values [grid [expr {$x - $half}]]um [grid $ya]um \
+            [grid [expr {$x + $half}]]um [grid $yb]um
+        sky130::mcon_draw vert
+    }
 }
 
 # The kit's magic::gencell names a cell after a 30-bit hash of its parameters
@@ -188,6 +278,11 @@ proc reach {y} {
     set ::top [expr {max($::top, $y)}]
 }
 
+# Rightmost drawn edge so far
+proc span {x} {
+    set ::right [expr {max($::right, $x)}]
+}
+
 proc pin {channel net x y layer} {
     lappend ::pins [list $channel $net $x $y $layer]
 }
@@ -215,9 +310,10 @@ proc unit {name} {
 
 # One MOS unit centred on x y. Sources and drains alternate over the contacts,
 # and every contact gets its own stub to the channel. A unit with its own ring
-# takes its gate out past the ring's left side, a grouped unit takes it from
-# its middle finger. A unit given a gate channel has its gate contact turned
-# to the far side and pinned there.
+# takes its gate out past the ring's left side, through a gap in the ring's
+# strap, and ties its ring at both corners that face the channel. A grouped
+# unit takes its gate from its middle finger. A unit given a gate channel has
+# its gate contact turned to the far side and pinned there.
 proc mos {name x y channel flip guard {gates ""}} {
     lassign [unit $name] kind width length fingers pitch corex corey diffy gtp
     lassign [lrange $::device($name) 5 7] drain gate source
@@ -226,8 +322,17 @@ proc mos {name x y channel flip guard {gates ""}} {
         set gates $channel
     }
     set cell ${name}_[incr ::count($name)]
-    generate sky130_fd_pr__${kind}fet_g5v0d10v5 $cell \
-        [list w [grid $width] l $length nf $fingers guard $guard topc 1 botc 0] $x $y $turned
+    set params [list w [grid $width] l $length nf $fingers guard $guard topc 1 botc 0]
+
+    # Partial contact metal is anchored at the end where the stubs land, which
+    # is the generator's top unless the unit is turned against its channel.
+    if {[info exists ::drawing($name)]} {
+        set anchor [expr {$turned == $flip ? "-" : "+"}]
+        dict for {key value} $::drawing($name) {
+            dict set params $key $anchor$value
+        }
+    }
+    generate sky130_fd_pr__${kind}fet_g5v0d10v5 $cell $params $x $y $turned
     set sign [expr {$flip ? -1 : 1}]
     set side [expr {$turned ? -1 : 1}]
     set centre [expr {$y + $side * $diffy}]
@@ -245,13 +350,18 @@ proc mos {name x y channel flip guard {gates ""}} {
     if {$guard} {
         set ringx [expr {($corex + 1.05) / 2.0}]
         set ringy [expr {($corey + 1.05) / 2.0}]
-        set gx [expr {$x - $ringx - 0.5}]
+        set gx [expr {$x - $ringx - $::gate_reach}]
         rect m1 $gx [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
         pin $gates $gate $gx $gy m1
-        pin $channel [body $kind] [expr {$x - $ringx}] [expr {$y + $sign * $ringy}] li
+        strap [expr {$x - $ringx}] [expr {$y - $ringy}] [expr {$x + $ringx}] [expr {$y + $ringy}] \
+            [list [expr {$gy - 0.5}] [expr {$gy + 0.5}]]
+        foreach rx [list [expr {$x - $ringx}] [expr {$x + $ringx}]] {
+            pin $channel [body $kind] $rx [expr {$y + $sign * $ringy}] m1
+        }
         set ::extent($cell) [list [expr {$x - $ringx - 0.145}] [expr {$y - $ringy - 0.145}] \
                                  [expr {$x + $ringx + 0.145}] [expr {$y + $ringy + 0.145}]]
         reach [expr {$y + $ringy + 0.145}]
+        span [expr {$x + $ringx + 0.145}]
     } else {
         if {$fingers > 1} {
             rect m1 $first [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
@@ -293,8 +403,13 @@ proc resistor {name x y channel {flip 0}} {
     set ey [expr {$cy + $sign * ($piece / 2.0 + $clearance + 1.08 - $heads / 2.0)}]
     pin $channel $end1 [expr {$cx - $ends}] $ey li
     pin $channel $end2 [expr {$cx + $ends}] $ey li
-    pin $channel VSS [expr {$cx - $ringx}] [expr {$cy + $sign * $ringy}] li
+    strap [expr {$cx - $ringx}] [expr {$cy - $ringy}] [expr {$cx + $ringx}] [expr {$cy + $ringy}]
+    foreach rx [list [expr {$cx - $ringx}] [expr {$cx + $ringx}]] {
+        pin $channel VSS $rx [expr {$cy + $sign * $ringy}] m1
+    }
+    set ::extent($cell) [list $x $y [expr {$cx + $ringx + 0.145}] [expr {$cy + $ringy + 0.145}]]
     reach [expr {$cy + $ringy + 0.145}]
+    span [expr {$cx + $ringx + 0.145}]
     return [expr {$cx + $ringx + 0.145}]
 }
 
@@ -350,15 +465,73 @@ proc row {x y channel names {flip 0}} {
     return [expr {$x - $::ring_gap}]
 }
 
+# Nets and positions of the pins of a grouped unit whose core starts at x
+proc unit_pins {name x} {
+    lassign [unit $name] kind width length fingers pitch corex
+    lassign [lrange $::device($name) 5 7] drain gate source
+    set centre [expr {$x + $corex / 2.0}]
+    set pins {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend pins [expr {$i % 2 ? $drain : $source}] \
+            [expr {$centre + ($i - $fingers / 2.0) * $pitch}]
+    }
+    lappend pins $gate [expr {$centre + (0.5 - $fingers / 2.0 + ($fingers - 1) / 2) * $pitch}]
+    return $pins
+}
+
+# Track index of every net of a channel already listed
+proc slots {channel} {
+    set slots {}
+    foreach {name y0 direction nets} $::channels {
+        if {$name eq $channel} {
+            set index 0
+            foreach entry $nets {
+                foreach net $entry {
+                    dict set slots $net $index
+                }
+                incr index
+            }
+        }
+    }
+    return $slots
+}
+
+# A unit facing down onto a channel clashes with a pin already there from
+# below when their stubs would reach past each other: within 0.5 um, with the
+# upper stub's track no higher than the lower one's.
+proc clash {pins taken slots} {
+    foreach {net x} $pins {
+        foreach {other ox} $taken {
+            if {$net ne $other && abs($x - $ox) < 0.5
+                    && [dict get $slots $net] <= [dict get $slots $other]} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 # Lines of units side by side, stacked upwards from y, the lower edge of the
 # shared ring that is drawn round them later. Each line is a channel, a flip
 # flag, its units and, for short gates, a channel for the gates. Units keep no
-# ring of their own.
+# ring of their own. A line marked to slide faces down onto a channel that
+# already holds pins from below, and moves each unit right until no stub of
+# its own reaches past one of those.
 proc group {x y lines} {
     set cells {}
     set y [expr {$y + $::group_margin + 0.085}]
     foreach line $lines {
-        lassign $line channel flip names gates
+        lassign $line channel flip names gates slide
+        set taken {}
+        if {$slide ne ""} {
+            set slots [slots $channel]
+            foreach item $::pins {
+                lassign $item pinned net px
+                if {$pinned eq $channel} {
+                    lappend taken $net $px
+                }
+            }
+        }
         set left [expr {$x + $::group_margin + 0.085}]
         set height 0
         foreach name $names {
@@ -366,6 +539,9 @@ proc group {x y lines} {
         }
         foreach name $names {
             set corex [lindex [unit $name] 5]
+            while {$slide ne "" && [clash [unit_pins $name $left] $taken $slots]} {
+                set left [expr {$left + 0.05}]
+            }
             lappend cells [mos $name [expr {$left + $corex / 2.0}] [expr {$y + $height / 2.0}] \
                                $channel $flip 0 $gates]
             set left [expr {$left + $corex + $::group_gap}]
@@ -390,23 +566,33 @@ proc bounds {cells} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Shared ring round grouped units, tied at its top left corner, or at its
-# bottom left corner when flipped
-proc ring {kind channel cells {flip 0}} {
+# Shared ring round grouped units, strapped on metal1 and tied at its two
+# corners on the channel's side, and at the two on the far side when a far
+# channel is given. A flipped ring faces the channel below.
+proc ring {kind channel cells {flip 0} {far ""}} {
     lassign [bounds $cells] x1 y1 x2 y2
     set m $::group_margin
-    set x1 [expr {$x1 - $m}]
-    set y1 [expr {$y1 - $m}]
-    set x2 [expr {$x2 + $m}]
-    set y2 [expr {$y2 + $m}]
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    set x1 [grid [expr {$x1 - $m}]]
+    set y1 [grid [expr {$y1 - $m}]]
+    set x2 [grid [expr {$x2 + $m}]]
+    set y2 [grid [expr {$y2 + $m}]]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     if {$kind eq "p"} {
         sky130::mvnwell_draw
     } else {
         sky130::mvsubconn_guard_draw
     }
-    pin $channel [body $kind] $x1 [expr {$flip ? $y1 : $y2}] li
+    strap $x1 $y1 $x2 $y2
+    set near [expr {$flip ? $y1 : $y2}]
+    set away [expr {$flip ? $y2 : $y1}]
+    foreach x [list $x1 $x2] {
+        pin $channel [body $kind] $x $near m1
+        if {$far ne ""} {
+            pin $far [body $kind] $x $away m1
+        }
+    }
     reach [expr {$y2 + 0.085}]
+    span [expr {$x2 + 0.085}]
     return [expr {$x2 + 0.085}]
 }
 
@@ -414,29 +600,32 @@ proc ring {kind channel cells {flip 0}} {
 # Channels
 # ==============================================================================
 
-# Channel over the rows below, its first track 1 um over their highest edge.
+# Channel over the rows below, its first track channel_gap over their highest
+# edge.
 # An entry of several nets shares one track. Returns the lower edge of the
 # next row. Where rows face the channel from both sides, the lower row's nets
 # take the lower tracks, so that no stubs of two nets reach past each other.
 proc tracks {name nets} {
-    set y0 [grid [expr {$::top + 1.0}]]
+    set y0 [grid [expr {$::top + $::channel_gap}]]
     lappend ::channels $name $y0 1 $nets
     set ::top [expr {$y0 + ([llength $nets] - 1) * $::track_pitch}]
-    return [grid [expr {$::top + 2.0}]]
+    return [grid [expr {$::top + $::row_gap}]]
 }
 
 # Every pin runs on metal2 straight to its net's metal3 track in the channel
-# of its row, from above or below. Ports, and nets that meet in more than one
-# channel, run on metal4 trunks at the left, or where trunk_at puts them. The
-# trunks carry the port labels.
+# of its row, from above or below. A net listed twice in a channel has a track
+# near each side, and each pin takes the nearer one. Nets that meet in more
+# than one channel or on two tracks, and every port, run on metal4 trunks: at
+# the left edge, or where trunk_at puts them. The trunks carry the port labels.
 proc route {} {
     foreach {channel y0 direction nets} $::channels {
         set index 0
         foreach entry $nets {
             set y [expr {$y0 + $direction * $index * $::track_pitch}]
             foreach net $entry {
-                set track($channel,$net) $y
+                lappend slots($channel,$net) $index
             }
+            set level($channel,$index) $y
             lappend ys($channel) $y
             incr index
         }
@@ -445,7 +634,7 @@ proc route {} {
     # stubs
     foreach item $::pins {
         lassign $item channel net x y layer
-        if {![info exists track($channel,$net)]} {
+        if {![info exists slots($channel,$net)]} {
             error "channel $channel has no track for $net"
         }
         set low  [tcl::mathfunc::min {*}$ys($channel)]
@@ -453,8 +642,15 @@ proc route {} {
         if {$y > $low - 0.5 && $y < $high + 0.5} {
             error "pin of $net at $x $y is not clear of channel $channel"
         }
-        set ty $track($channel,$net)
-        lappend span($channel,$net) $x
+        set index [lindex $slots($channel,$net) 0]
+        foreach other $slots($channel,$net) {
+            if {abs($level($channel,$other) - $y) < abs($level($channel,$index) - $y)} {
+                set index $other
+            }
+        }
+        set ty $level($channel,$index)
+        set key $channel,$net,$index
+        lappend span($key) $x
         lappend stubs($channel) [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
         set half [expr {$::stub_width / 2.0}]
         rect m2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
@@ -463,25 +659,28 @@ proc route {} {
             via mcon $x $y
         }
         via via1 $x $y
-        lappend landing($channel,$net) $x
+        lappend landing($key) $x
     }
 
-    # A stub that lands within a via2 of another of its net joins it on metal2.
+    # A stub that lands within a via2 of the one before it, of its net, joins
+    # it on metal2 and shares its via.
     foreach key [array names landing] {
-        set ty $track($key)
+        lassign [split $key ,] channel net index
+        set ty $level($channel,$index)
         set last ""
         foreach x [lsort -real $landing($key)] {
             if {$last ne "" && $x - $last < 0.5} {
                 rect m2 [expr {$last - 0.14}] [expr {$ty - 0.19}] [expr {$x + 0.14}] [expr {$ty + 0.19}]
-                continue
+            } else {
+                via via2 $x $ty
             }
-            via via2 $x $ty
             set last $x
         }
     }
 
     # Stubs of two nets that reach past each other at one x would short on
     # metal2, which LVS reports far from the cause.
+    set crossings {}
     foreach channel [array names stubs] {
         set list $stubs($channel)
         set count [llength $list]
@@ -491,8 +690,22 @@ proc route {} {
                 lassign [lindex $list $j] other ox oy1 oy2
                 set dx [expr {abs($x - $ox)}]
                 if {$net ne $other && $dx < 0.45 && $y1 < $oy2 + 0.3 && $oy1 < $y2 + 0.3} {
-                    error "stubs of $net and $other cross at x $x in channel $channel"
+                    lappend crossings "$net and $other at x [grid $x] in $channel"
                 }
+            }
+        }
+    }
+    if {[llength $crossings]} {
+        error "stubs cross: [join $crossings {; }]"
+    }
+
+    # PBIAS between quiet neighbours in every channel
+    foreach key [array names span *,PBIAS,*] {
+        lassign [split $key ,] channel net index
+        foreach other [array names span $channel,*] {
+            lassign [split $other ,] - neighbour slot
+            if {abs($slot - $index) == 1 && $neighbour ni $::quiet} {
+                error "PBIAS lies beside $neighbour in channel $channel"
             }
         }
     }
@@ -502,7 +715,12 @@ proc route {} {
         lassign [split $key ,] channel net
         lappend used($net) $channel
     }
-    set order $::ports
+    set order $::lead
+    foreach net $::ports {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
     foreach {channel y0 direction nets} $::channels {
         foreach net [concat {*}$nets] {
             if {[info exists used($net)] && [llength $used($net)] > 1 && $net ni $order} {
@@ -520,16 +738,19 @@ proc route {} {
             set x [expr {$x + $::trunk_pitch}]
         }
     }
+    if {$x - $::trunk_pitch + $::trunk_width > $::lane} {
+        error "west trunks reach [expr {$x - $::trunk_pitch}], past their lane of $::lane um"
+    }
 
     # tracks
     foreach key [array names span] {
-        lassign [split $key ,] channel net
+        lassign [split $key ,] channel net index
+        set ty $level($channel,$index)
         set xs $span($key)
         if {[dict exists $trunks $net]} {
             lappend xs [dict get $trunks $net]
-            lappend reach($net) $track($key)
+            lappend reach($net) $ty
         }
-        set ty $track($key)
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         lappend shared($channel,$ty) [list $x1 $x2 $net]
@@ -547,15 +768,18 @@ proc route {} {
         }
     }
 
+    set half [expr {$::trunk_width / 2.0}]
+    set lines {}
     dict for {net x} $trunks {
         if {![info exists reach($net)]} {
             puts "no pin on $net, so its trunk is a stub"
             set reach($net) {}
         }
         set levels [expr {[llength $reach($net)] ? $reach($net) : 0.0}]
-        set half [expr {$::trunk_width / 2.0}]
-        set top [expr {[tcl::mathfunc::max {*}$levels] + 2.0}]
-        rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$levels] - $half}] [expr {$x + $half}] $top
+        set bottom [expr {[tcl::mathfunc::min {*}$levels] - $half}]
+        set top [expr {[tcl::mathfunc::max {*}$levels] + ($net in $::ports ? 2.0 : $half)}]
+        lappend lines [list $net $x $bottom $top]
+        rect m4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
         foreach y $reach($net) {
             via via3 $x $y
         }
@@ -566,119 +790,195 @@ proc route {} {
             port make
         }
     }
+
+    # Trunks may share a lane only where they do not meet, and PBIAS has
+    # quiet trunks beside it.
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $lines $i] net x bottom top
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $lines $j] other ox obottom otop
+            if {$bottom < $otop + 0.3 && $obottom < $top + 0.3} {
+                set dx [expr {abs($x - $ox)}]
+                if {$dx < $::trunk_width + 0.3} {
+                    error "trunks of $net and $other meet at x $x"
+                }
+                set neighbour [expr {$net eq "PBIAS" ? $other : $net}]
+                if {$dx < $::trunk_pitch + 0.05 && "PBIAS" in [list $net $other]
+                        && $neighbour ni $::quiet} {
+                    error "PBIAS has the trunk of $neighbour beside it"
+                }
+            }
+        }
+    }
 }
 
 # ==============================================================================
 # Placement
 # ==============================================================================
 
-set ports {VIN VSS EN RANGE VREF FB EAOUT NBIAS}
+set ports {VIN VSS EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 VREF FB EAOUT NBIAS ENI ENB
+           SHORT1 SHORT2 SHORT4 SHORT8}
+
+# PBIAS leads the west trunks between VIN and NBIAS.
+set lead {VSS VIN PBIAS NBIAS}
 set root [pwd]
 set pins {}
 set cells {}
+set channels {}
 set trunk_at {}
 set top 0.0
-set left 23.0
+set right 0.0
+set left 17.4
+set lane [expr {$left - 0.5}]
 
 load fusrail_core
 units internal
 snap internal
 
 # ==============================================================================
-# EA rows
+# Input stages and bias
 # ==============================================================================
 
-# The quad's lower line faces the only channel under the rows.
-set channels {c0 6.0 -1 {VSS FOLDA VREF TAIL FOLDB FB}}
-set y 7.0
+# Channel under the first row, for its ring's ties
+set bottom {VIN}
+set y0 [expr {1.0 + ([llength $bottom] - 1) * $track_pitch}]
+lappend channels cbot $y0 -1 $bottom
+set y [expr {$y0 + 1.0}]
 
-# input cross-quad and tail
-set x [ring n c1 [group $left $y {
-    {c0 1 {dquad xinp1 xinn1 dquad}}
-    {c1 0 {dquad xinn2 xinp2 dquad}}
-}]]
-row [expr {$x + $ring_gap}] $y c1 {xtail1 xtail0 xtailsw}
-set y [tracks c1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGE}]
+# long pull-ups, all 0.42 um wide, in one line
+ring p cb1 [group $left $y {{cb1 0 {xenpu1 xenpu2 xenpu3 xenpu4 xinjpu}}}] 0 cbot
+dict set trunk_at ENX [expr {$left + 1.0}]
+set y [tracks cb1 {ENP1 ENP2 ENP3 ENX SNS ENB VIN VSS}]
 
-# fold sources
-set right [ring p c2 [group $left $y {{c2 0 {
-    dfold xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
-    xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 dfold
-}}}]]
-set y [tracks c2 {FOLDA FOLDB PBIAS FOLDAS FOLDBS VIN PCAS}]
-
-# PMOS cascodes, and the fold switches at the far right
-# At L = 0.5 a cascode's gate sits between contacts 0.4 um apart, too close for
-# a stub, so both cascode groups turn their gate contacts to the far channel.
-ring p c3 [group $left $y {{c3 0 {dcascode xcasa xcasb xcasb xcasa dcascode} c2}}]
-set switches {xfoldasw xfoldbsw xrinvp}
-row [expr {$right - [lindex [size $switches] 0]}] $y c3 $switches
-set y [tracks c3 {FOLDA FOLDB VIN FOLDAS FOLDBS RANGEB RANGE MIRIN EAOUT MIRA MIRB VSS}]
-
-# NMOS cascodes and mirror facing down, clamps facing up and level with the
-# mirror's top
-# The cascodes sit over the PMOS ones, so that the EAOUT drains of both meet
-# on one stub each.
-set x [ring n c3 [group $left $y {{c3 1 {dmirror xmca xmcb xmcb xmca dmirror} c4}}] 1]
-set output [expr {$x + $ring_gap / 2.0}]
-set clamps {xclamp xtop1 xtop2 xtopsw xrinvn}
-lassign [size $clamps] width height
-set mirror [group [expr {$x + 2 * $ring_gap + $width}] $y {{c3 1 {dbase xmba xmbb xmbb xmba dbase}}}]
-ring n c3 $mirror 1
-lassign [bounds $mirror] - - - high
-row [expr {$x + $ring_gap}] [expr {$high + $group_margin + 0.085 - $height}] c4 $clamps
-set y [tracks c4 {
-    NCAS TOPM TOPS ENB VSS RANGEB RANGE EAOUT VIN PBIAS VREP RMID
-    {REPHS REPH3 REPH2 REPH1 RH1 RL1 RL2 RL3 RL4 RL5 REPL REPE REPD REPC REPB}
+# input NMOS by stage, and the injector's NMOS
+# The input stages' NMOS are all 1 um a finger, so they share one ring.
+set x [ring n cb2 [group $left $y {{cb2 0 {
+    xenin xeni1n xenb1n  xrgin xrgen xrgn  xt0in xt0en xt0n  xt1in xt1en xt1n
+    xt2in xt2en xt2n  xt3in xt3en xt3an xt3bn xt3n  xinj
+}}}] 0 cb1]
+dict set trunk_at SNS [expr {$x + $ring_gap / 2.0}]
+set x [ring n cb2 [group [expr {$x + $ring_gap}] $y {{cb2 0 {xinjpb xinjpm}}}] 0 cb1]
+dict set trunk_at PMIR [expr {$x + $ring_gap / 2.0}]
+set x [row [expr {$x + $ring_gap}] $y cb2 {xinjoff xoffnc}]
+row [expr {$x + $well_gap}] $y cb2 {xoffpm xoffp xoffpc}
+set y [tracks cb2 {
+    EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 {RGS T0S T1S T2S T3S} T3M SNS PMIR NCAS PCAS
+    VSS ENB ENX {RGX T2X} {T0X T3X} T1X T3N RANGEI SHORT1 SHORT2 SHORT4 SHORT8
+    ENI NBIAS PBIAS VIN
 }]
 
-# gain string and replicas, facing down
-# PMOS keep 3 um from the rings beside them, so that the wells stay 2 um apart.
-set x [row $left $y c4 {xrepsw xrepsrc1} 1]
-set x [row [expr {$x + 3.0}] $y c4 {xrephsw xreph3 xreph2 xreph1} 1]
-foreach name {xrgain0a xrgain0b xrgain1a xrgain1b xrgain1c xrgain1d xrgain1e xrgain1f} {
-    set x [resistor $name [expr {$x + $ring_gap}] $y c4 1]
-}
-set x [row [expr {$x + $ring_gap}] $y c4 {xreplsw xrepl} 1]
-row [expr {$x + 3.0}] $y c4 {xrepsrc0s xrepsrc0e xrepsrc0d xrepsrc0c xrepsrc0b} 1
+# input PMOS by stage, facing down
+ring p cb2 [group $left $y {{cb2 1 {
+    xenhy xeni1p xenb1p  xrgpu xrgoff xrgp  xt0pu xt0off xt0p  xt1pu xt1off xt1p
+    xt2pu xt2off xt2p  xt3pu xt3off xt3ap xt3bp xt3p
+} "" slide}}] 1 cb3
 
-# ==============================================================================
-# Bias rows
-# ==============================================================================
+# The two PMOS rows' wells keep the 2 um of nwell.8 across this channel.
+set y [expr {[tracks cb3 {VIN}] + 1.0}]
 
-set y [grid [expr {$top + 3.0}]]
+# PMOS mirror
+ring p cb4 [group $left $y {{cb4 0 {dpmirror xp2a xp1 xp2b dpmirror}}}] 0 cb3
+set y [tracks cb4 {PMIR NBIAS VIN VSS}]
 
-# beta multiplier
+# beta multiplier, under the EA's tail
 # xn1, xnpb and xinjsns keep one finger each. At half the width they fall in
 # another model bin, which moved the extracted unit current by 6 %.
 # The pair units sit level with the top of xn1, because the ring's thick-oxide
 # band alone is under the 0.6 um of hvi.1 wherever no device reaches it.
 set lift [expr {[lindex [unit xn1] 1] - [lindex [unit xn2a] 1]}]
 set step [expr {[lindex [unit xn2a] 5] + $group_gap}]
-set beta [group $left [expr {$y + $lift}] {{c5 0 {dbeta xn2a xn2b xn2c xn2d}}}]
-lappend beta {*}[group [expr {$left + 5 * $step}] $y {{c5 0 {xn1}}}]
+set beta [group $left [expr {$y + $lift}] {{c0 0 {dbeta xn2a xn2b xn2c xn2d}}}]
+lappend beta {*}[group [expr {$left + 5 * $step}] $y {{c0 0 {xn1}}}]
 set x [expr {$left + 5 * $step + [lindex [unit xn1] 5] + $group_gap}]
-lappend beta {*}[group $x [expr {$y + $lift}] {{c5 0 {xn2e xn2f xn2g xn2h dbeta}}}]
-set x [ring n c5 $beta]
-row [expr {$x + $ring_gap}] $y c5 {xnpb xinjsns xpcsnk xoffn}
-set y [tracks c5 {VSS PMIR NBIAS RS PBIAS SNS PCAS ENB}]
+lappend beta {*}[group $x [expr {$y + $lift}] {{c0 0 {xn2e xn2f xn2g xn2h dbeta}}}]
+set x [ring n c0 $beta 0 cb4]
+row [expr {$x + $ring_gap}] $y c0 {xnpb xinjsns xpcsnk xoffn}
+set y [tracks c0 {PMIR RS SNS ENB PCAS PBIAS NBIAS VSS FB FOLDB TAIL VREF FOLDA}]
 
-# PMOS mirror
-ring p c6 [group $left $y {{c6 0 {dpmirror xp2a xp1 xp2b dpmirror}}}]
-set y [tracks c6 {VIN PMIR NBIAS}]
+# ==============================================================================
+# EA rows
+# ==============================================================================
 
-# bias NMOS, one width to a ring for the same hvi.1 band
-set x [ring n c7 [group $left $y {{c7 0 {xinj xnctop xncbot}}}]]
-set x [ring n c7 [group [expr {$x + $ring_gap}] $y {{c7 0 {xinjpb xinjpm}}}]]
-row [expr {$x + $ring_gap}] $y c7 {xinjoff xenn xoffnc}
-set y [tracks c7 {VSS SNS NBIAS NCS NCAS PBIAS VIN PMIR ENB EN}]
+# input cross-quad and tail
+set x [ring n c1 [group $left $y {
+    {c0 1 {dquad xinp1 xinn1 dquad}}
+    {c1 0 {dquad xinn2 xinp2 dquad}}
+}] 0 c0]
+dict set trunk_at TAIL [expr {$x + $ring_gap / 2.0}]
+set x [row [expr {$x + $ring_gap}] $y c1 {xtail1 xtail0 xtailsw}]
+dict set trunk_at RANGEI [expr {$x + 0.75}]
 
-# bias PMOS
-set x [ring p c8 [group $left $y {{c8 0 {xpb xncsrc xpctop xpcbot xinjpu}}}]]
-set x [row [expr {$x + 3.0}] $y c8 {xenp xoffpm xoffp xoffpc}]
-# 52 segments keep xrs as low as the PMOS ring
-resistor xrs [expr {$x + 3.0}] $y c8
-tracks c8 {VIN PBIAS NCAS PCAS PCS SNS ENB EN PMIR VSS RS}
+# bias source resistor in few long segments, facing down to the beta
+# multiplier and no taller than the quad
+set high $top
+resistor xrs [expr {$x + $ring_gap}] $y c0 1
+if {$top > $high} {
+    error "xrs stands [expr {$top - $high}] um above the quad"
+}
+set y [tracks c1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGEI VIN}]
+
+# fold sources with the PBIAS diode and the NCAS source at their ends
+set fold [ring p c2 [group $left $y {{c2 0 {
+    dfold xpb xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
+    xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 xncsrc dfold
+}}}] 0 c1]
+set y [tracks c2 {FOLDA FOLDB FOLDAS FOLDBS NCAS PBIAS VIN PCAS PCS}]
+
+# PMOS cascodes with their PCAS diode facing down, and the fold switches at
+# the far right
+# At L = 0.5 a cascode's gate sits between contacts 0.4 um apart, too close for
+# a stub, so both cascode groups turn their gate contacts to the far channel.
+set x [ring p c3 [group $left $y {{c3 0 {dcascode xcasa xcasb xcasb xcasa dcascode} c2}}] 0 c2]
+set cascodes [expr {($left + $x) / 2.0}]
+set x [row [expr {$x + $well_gap}] $y c2 {xpctop xpcbot} 1]
+dict set trunk_at PCAS [expr {$x + 1.0}]
+set switches {xfoldasw xfoldbsw xrinvp}
+set x [expr {$fold - [lindex [size $switches] 0]}]
+dict set trunk_at FOLDAS [expr {$x - 1.0}]
+dict set trunk_at FOLDBS [expr {$x - 1.8}]
+row $x $y c3 $switches
+set y [tracks c3 {
+    EAOUT FOLDA FOLDB VIN FOLDAS FOLDBS RANGEB RANGEI MIRIN MIRA MIRB TOPM TOPS ENB VSS EAOUT
+}]
+
+# NMOS cascodes, clamps and mirror facing down, and the NCAS diode facing up
+# over the clamps, level with the mirror's top
+# The cascodes sit over the PMOS ones, and EAOUT has a track at each side of
+# the channel between them, joined by its trunk over the cascodes' middle.
+set x [ring n c3 [group $left $y {{c3 1 {dmirror xmca xmcb xmcb xmca dmirror} c4}}] 1 c4]
+set clamps {xclamp xtop1 xtop2 xtopsw}
+set diode {xnctop xncbot xrinvn}
+set width [tcl::mathfunc::max [lindex [size $clamps] 0] [lindex [size $diode] 0]]
+set height [lindex [size $diode] 1]
+set mirror [group [expr {$x + 2 * $ring_gap + $width}] $y {{c3 1 {dbase xmba xmbb xmbb xmba dbase}}}]
+set far [ring n c3 $mirror 1 c4]
+lassign [bounds $mirror] - - - high
+row [expr {$x + $ring_gap}] $y c3 $clamps 1
+row [expr {$x + $ring_gap}] [expr {$high + $group_margin + 0.085 - $height}] c4 $diode
+dict set trunk_at NCAS   [expr {$x + $ring_gap / 2.0}]
+dict set trunk_at RANGEB [expr {$far + 1.0}]
+dict set trunk_at EAOUT  $cascodes
+set y [tracks c4 {
+    NCS NCAS VSS RANGEB RANGEI VREP RMID
+    {REPHS REPH3 REPH2 REPH1 RH1 RL1 RL2 RL3 RL4 RL5 REPL REPE REPD REPC REPB}
+    EAOUT VIN PBIAS
+}]
+
+# gain string and replicas, facing down, with EAOUT's end at the left
+# The string starts 1 um in, so that EAOUT's stub clears the VSS gate stub
+# of the cascode dummy below. PMOS keep 3 um from the rings beside them, so
+# that the wells stay 2 um apart.
+set x [resistor xrgain0a [expr {$left + 1.0}] $y c4 1]
+set x [resistor xrgain0b [expr {$x + $ring_gap}] $y c4 1]
+set x [row [expr {$x + $ring_gap}] $y c4 {xrephsw xreph3 xreph2 xreph1} 1]
+set x [row [expr {$x + $well_gap}] $y c4 {xrepsrc1 xrepsw} 1]
+set x [expr {$x + $well_gap - $ring_gap}]
+foreach name {xrgain1a xrgain1b xrgain1c xrgain1d xrgain1e xrgain1f} {
+    set x [resistor $name [expr {$x + $ring_gap}] $y c4 1]
+}
+set x [row [expr {$x + $ring_gap}] $y c4 {xrepl xreplsw} 1]
+row [expr {$x + $well_gap}] $y c4 {xrepsrc0s xrepsrc0e xrepsrc0d xrepsrc0c xrepsrc0b} 1
 
 # ==============================================================================
 # Wiring
@@ -692,9 +992,6 @@ foreach name [array names device] {
         error "$name is drawn [lindex [array get count $name] 1] times, not $wanted"
     }
 }
-
-# EAOUT rises beside the NMOS cascodes, from their channel to the string's.
-dict set trunk_at EAOUT $output
 
 route
 
