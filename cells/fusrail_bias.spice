@@ -21,7 +21,7 @@ xn2f PMIR NBIAS RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=1
 xn2g PMIR NBIAS RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xn2h PMIR NBIAS RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 232 kOhm, about 0.12 V at 0.5 uA
+* 237.8 kOhm at tt, about 0.12 V at 0.5 uA
 xrs RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=238
 
 * PMOS mirror at 1:2 on a node of its own, W/L = 0.25 so that its ratio holds

@@ -728,6 +728,9 @@ proc route {} {
             }
         }
     }
+    foreach net $::inner {
+        set order [concat [lsearch -all -inline -exact -not $order $net] $net]
+    }
     set trunks {}
     set x 1.0
     foreach net $order {
@@ -820,8 +823,10 @@ proc route {} {
 set ports {VIN VSS EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 VREF FB EAOUT NBIAS ENI ENB
            SHORT1 SHORT2 SHORT4 SHORT8}
 
-# PBIAS leads the west trunks between VIN and NBIAS.
-set lead {VSS VIN PBIAS NBIAS}
+# PBIAS leads the west trunks between VIN and NBIAS, and EAOUT takes the
+# innermost one, nearest its devices, beside SHORT8, which ends far below it.
+set lead  {VSS VIN PBIAS NBIAS FOLDA FOLDB}
+set inner {EAOUT}
 set root [pwd]
 set pins {}
 set cells {}
@@ -829,7 +834,7 @@ set channels {}
 set trunk_at {}
 set top 0.0
 set right 0.0
-set left 17.4
+set left 18.2
 set lane [expr {$left - 0.5}]
 
 load fusrail_core
@@ -846,10 +851,10 @@ set y0 [expr {1.0 + ([llength $bottom] - 1) * $track_pitch}]
 lappend channels cbot $y0 -1 $bottom
 set y [expr {$y0 + 1.0}]
 
-# long pull-ups, all 0.42 um wide, in one line
-ring p cb1 [group $left $y {{cb1 0 {xenpu1 xenpu2 xenpu3 xenpu4 xinjpu}}}] 0 cbot
+# EN's hold pull-up, four PMOS of 20 um in one line
+ring p cb1 [group $left $y {{cb1 0 {xenpu1 xenpu2 xenpu3 xenpu4}}}] 0 cbot
 dict set trunk_at ENX [expr {$left + 1.0}]
-set y [tracks cb1 {ENP1 ENP2 ENP3 ENX SNS ENB VIN VSS}]
+set y [tracks cb1 {ENP1 ENP2 ENP3 ENX VIN VSS}]
 
 # input NMOS by stage, and the injector's NMOS
 # The input stages' NMOS are all 1 um a finger, so they share one ring.
@@ -868,10 +873,10 @@ set y [tracks cb2 {
     ENI NBIAS PBIAS VIN
 }]
 
-# input PMOS by stage, facing down
+# input PMOS by stage and the injector's pull-up, facing down
 ring p cb2 [group $left $y {{cb2 1 {
     xenhy xeni1p xenb1p  xrgpu xrgoff xrgp  xt0pu xt0off xt0p  xt1pu xt1off xt1p
-    xt2pu xt2off xt2p  xt3pu xt3off xt3ap xt3bp xt3p
+    xt2pu xt2off xt2p  xt3pu xt3off xt3ap xt3bp xt3p  xinjpu
 } "" slide}}] 1 cb3
 
 # The two PMOS rows' wells keep the 2 um of nwell.8 across this channel.
@@ -909,8 +914,9 @@ dict set trunk_at TAIL [expr {$x + $ring_gap / 2.0}]
 set x [row [expr {$x + $ring_gap}] $y c1 {xtail1 xtail0 xtailsw}]
 dict set trunk_at RANGEI [expr {$x + 0.75}]
 
-# bias source resistor in few long segments, facing down to the beta
-# multiplier and no taller than the quad
+# bias source resistor, facing down to the beta multiplier
+# Twelve segments of 20.06 um keep it no taller than the quad and extract as
+# 237.99 um, which is 237.8 kOhm at tt.
 set high $top
 resistor xrs [expr {$x + $ring_gap}] $y c0 1
 if {$top > $high} {
@@ -923,14 +929,13 @@ set fold [ring p c2 [group $left $y {{c2 0 {
     dfold xpb xfolda1 xfoldb1 xfolda1 xfoldb1 xfolda0 xfoldb0
     xfoldb0 xfolda0 xfoldb1 xfolda1 xfoldb1 xfolda1 xncsrc dfold
 }}}] 0 c1]
-set y [tracks c2 {FOLDA FOLDB FOLDAS FOLDBS NCAS PBIAS VIN PCAS PCS}]
+set y [tracks c2 {FOLDB FOLDA FOLDAS FOLDBS NCAS PBIAS VIN PCAS PCS}]
 
 # PMOS cascodes with their PCAS diode facing down, and the fold switches at
 # the far right
 # At L = 0.5 a cascode's gate sits between contacts 0.4 um apart, too close for
 # a stub, so both cascode groups turn their gate contacts to the far channel.
 set x [ring p c3 [group $left $y {{c3 0 {dcascode xcasa xcasb xcasb xcasa dcascode} c2}}] 0 c2]
-set cascodes [expr {($left + $x) / 2.0}]
 set x [row [expr {$x + $well_gap}] $y c2 {xpctop xpcbot} 1]
 dict set trunk_at PCAS [expr {$x + 1.0}]
 set switches {xfoldasw xfoldbsw xrinvp}
@@ -939,15 +944,16 @@ dict set trunk_at FOLDAS [expr {$x - 1.0}]
 dict set trunk_at FOLDBS [expr {$x - 1.8}]
 row $x $y c3 $switches
 set y [tracks c3 {
-    EAOUT FOLDA FOLDB VIN FOLDAS FOLDBS RANGEB RANGEI MIRIN MIRA MIRB TOPM TOPS ENB VSS EAOUT
+    EAOUT FOLDAS FOLDA FOLDB VIN FOLDBS RANGEI RANGEB MIRIN MIRA MIRB TOPM ENB VSS TOPS EAOUT
 }]
 
 # NMOS cascodes, clamps and mirror facing down, and the NCAS diode facing up
 # over the clamps, level with the mirror's top
 # The cascodes sit over the PMOS ones, and EAOUT has a track at each side of
-# the channel between them, joined by its trunk over the cascodes' middle.
-set x [ring n c3 [group $left $y {{c3 1 {dmirror xmca xmcb xmcb xmca dmirror} c4}}] 1 c4]
-set clamps {xclamp xtop1 xtop2 xtopsw}
+# the channel between them, joined by its trunk.
+set x [row $left $y c3 {xclamp xtop1} 1]
+set x [ring n c3 [group [expr {$x + $ring_gap}] $y {{c3 1 {dmirror xmca xmcb xmcb xmca dmirror} c4}}] 1 c4]
+set clamps {xtop2 xtopsw}
 set diode {xnctop xncbot xrinvn}
 set width [tcl::mathfunc::max [lindex [size $clamps] 0] [lindex [size $diode] 0]]
 set height [lindex [size $diode] 1]
@@ -958,18 +964,15 @@ row [expr {$x + $ring_gap}] $y c3 $clamps 1
 row [expr {$x + $ring_gap}] [expr {$high + $group_margin + 0.085 - $height}] c4 $diode
 dict set trunk_at NCAS   [expr {$x + $ring_gap / 2.0}]
 dict set trunk_at RANGEB [expr {$far + 1.0}]
-dict set trunk_at EAOUT  $cascodes
 set y [tracks c4 {
-    NCS NCAS VSS RANGEB RANGEI VREP RMID
+    NCS NCAS VSS RANGEI RANGEB VREP EAOUT RMID
     {REPHS REPH3 REPH2 REPH1 RH1 RL1 RL2 RL3 RL4 RL5 REPL REPE REPD REPC REPB}
-    EAOUT VIN PBIAS
+    VIN PBIAS
 }]
 
 # gain string and replicas, facing down, with EAOUT's end at the left
-# The string starts 1 um in, so that EAOUT's stub clears the VSS gate stub
-# of the cascode dummy below. PMOS keep 3 um from the rings beside them, so
-# that the wells stay 2 um apart.
-set x [resistor xrgain0a [expr {$left + 1.0}] $y c4 1]
+# PMOS keep 3 um from the rings beside them, so that the wells stay 2 um apart.
+set x [resistor xrgain0a $left $y c4 1]
 set x [resistor xrgain0b [expr {$x + $ring_gap}] $y c4 1]
 set x [row [expr {$x + $ring_gap}] $y c4 {xrephsw xreph3 xreph2 xreph1} 1]
 set x [row [expr {$x + $well_gap}] $y c4 {xrepsrc1 xrepsw} 1]
