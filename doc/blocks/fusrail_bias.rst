@@ -4,7 +4,7 @@ fusrail_bias
 1. Design
 ---------
 
-The unit current comes from a beta multiplier. The NBIAS diode (W = 10 um, L = 10 um) carries 1 uA, and eight units of W/L = 1 (W = 5 um, L = 5 um) over a 232 kOhm res_high_po source resistor form the other side of the pair. A PMOS mirror at 1:2 closes the loop on a node of its own (PMIR), so the pair side carries 0.5 uA. The mirror devices are W = 5 um, L = 20 um, in strong inversion, because at W/L = 2, the density that the EA's sources copy, the mirror's ratio error dominated the unit current's spread.
+The unit current comes from a beta multiplier. The NBIAS diode (W = 10 um, L = 10 um) carries 1 uA, and eight units of W/L = 1 (W = 5 um, L = 5 um) over a 237.8 kOhm res_high_po source resistor (at tt) form the other side of the pair. A PMOS mirror at 1:2 closes the loop on a node of its own (PMIR), so the pair side carries 0.5 uA. The mirror devices are W = 5 um, L = 20 um, in strong inversion, because at W/L = 2, the density that the EA's sources copy, the mirror's ratio error dominated the unit current's spread.
 
 The NBIAS diode is large because every figure of the unit current is read through a copy of it, the bias monitor of the benches. The EA's tail devices copy NBIAS at L = 2 um and run about 5 % below their ratio at the typical corner.
 
@@ -25,7 +25,7 @@ Once the unit current is past 10 to 50 % of its final value, depending on corner
 
 The same injector serves an EN edge, EN tied to a ramping input and a short EN-low pulse, so no one-shot is needed and none can overdrive NBIAS. It is the only path out of the zero-current state when EN is tied to a slowly ramping input. With xinjpu's gate moved to EN, the 10 us input-ramp case of the bias_start row gives no value at tt, ss_cold and ff_hot (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic` on a scratch copy, schematic).
 
-With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and EN pulls PMIR, PBIAS and PCAS to VIN.
+With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and ENI pulls PMIR, PBIAS and PCAS to VIN. ENI and ENB come from EN's input stage (doc/blocks/fusrail_inputs.rst).
 
 3. Results
 ----------

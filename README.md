@@ -4,7 +4,7 @@ fusrail is a 1.8 V low-dropout regulator hard macro for SKY130. It runs from a 2
 
 ## 1. Block diagram
 
-The error amplifier compares the 1.2 V reference with 2/3 of the output and steers a current-mode buffer, which mirrors its driver current at 1:50 into the gate of the PMOS pass device. The bias and the error amplifier form the core, which is drawn in Magic and simulated as extracted (doc/blocks/fusrail_core.rst). The bias starts on a kick driven from EN, a level-sensing injector that ends once the unit current is up, so neither an EN edge nor a short EN-low pulse can overdrive the gate buffer's start-up current.
+The error amplifier compares the 1.2 V reference with 2/3 of the output and steers a current-mode buffer, which mirrors its driver current at 1:50 into the gate of the PMOS pass device. The 1.8 V logic input stages, the bias and the error amplifier form the core, which is drawn in Magic and simulated as extracted (doc/blocks/fusrail_core.rst). The bias starts on a kick driven from EN, a level-sensing injector that ends once the unit current is up, so neither an EN edge nor a short EN-low pulse can overdrive the gate buffer's start-up current.
 
 ```
  VIN ─────────┬───────────────────────────┬──────────────────┐
@@ -16,7 +16,7 @@ The error amplifier compares the 1.2 V reference with 2/3 of the output and stee
                          ┌─▶ −  folded cascode                                          │
                          │                                                              ▼
                          └── FB ── fusrail_divider ◀──────────────────────────────── VOUT ─▶ load, pad, 2 nH, 100 nF
- └──── fusrail_core = fusrail_bias + fusrail_ea ────┘
+ └── fusrail_core = fusrail_inputs + fusrail_bias + fusrail_ea ──┘
 ```
 
 The pins are listed in the table below.
@@ -78,7 +78,7 @@ make test     # the project's own tests, then signoff run on every configuration
 
 `make sim CORNER=tt TEMP=27 RANGE=hi` runs the wake-up and regulation transient at one corner (tt, ss or ff), temperature (0 to 85 C) and range (hi or lo) and prints its figures. `make layout` draws the core with Magic from the kit's device generators and writes build/gds/fusrail_core.gds, and `make pex` extracts it into build/extracted/fusrail_core.spice. `make layout-png` redraws the picture of the layout in doc/plots. `make crossings` runs the short benches once at the crossings and RANGE changes under load, outside CI, and rewrites doc/crossings.rst. `make model CORNER=ss TEMP=0 RANGE=hi` fits the real-number model at that corner, runs it in Icarus and runs the transistors' wake-up, and prints both wake-up times, each marked model or extracted core, with the path of the fit file. `make model-test` runs the model's self-checking testbench in Icarus and Verilator on a fresh fit at tt. Outside CI, `make modes` runs the load and input changes of the datasheet and rewrites doc/modes.rst, `make plots` redraws the datasheet's curves in doc/plots from fresh runs, and `make datasheet` writes the tables of doc/datasheet.rst and the results table above from the last `signoff run signoff/fusrail.toml`.
 
-The drawn core has its own configuration, `signoff/fusrail_core.toml`, which checks DRC in both of the kit's decks, LVS against cells/fusrail_core.spice with its two children, and one row on the extracted core alone: the first pole of the EA output into the gate buffer's driver, at least 0.8 MHz in both ranges at every corner (0.94 MHz at worst). In `signoff/fusrail.toml` the core is one leaf with its layout, so every row of the regulator runs on the extracted core. The planted faults are patches that the faults check applies to a copy. The input cross-quad's INP diagonal on the FB gate is caught by LVS in the core's configuration. In the regulator's, the start-up injector's pull-up gated by EN instead of ENB is caught by the bias_start row, and the gate buffer's mirror diode typed four times too wide is caught twice, by the wake_up row on the transistors and by the model's own wake-up row through the fit.
+The drawn core has its own configuration, `signoff/fusrail_core.toml`, which checks DRC in both of the kit's decks, LVS against cells/fusrail_core.spice with its three children, and one row on the extracted core alone: the first pole of the EA output into the gate buffer's driver, at least 0.8 MHz in both ranges at every corner (0.965 MHz at worst). In `signoff/fusrail.toml` the core is one leaf with its layout, so every row of the regulator runs on the extracted core. The planted faults are patches that the faults check applies to a copy. The input cross-quad's INP diagonal on the FB gate is caught by LVS in the core's configuration. In the regulator's, the start-up injector's pull-up gated by ENI instead of ENB is caught by the bias_start row, and the gate buffer's mirror diode typed four times too wide is caught twice, by the wake_up row on the transistors and by the model's own wake-up row through the fit.
 
 ## 4. Files
 
