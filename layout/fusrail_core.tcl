@@ -278,11 +278,6 @@ proc reach {y} {
     set ::top [expr {max($::top, $y)}]
 }
 
-# Rightmost drawn edge so far
-proc span {x} {
-    set ::right [expr {max($::right, $x)}]
-}
-
 proc pin {channel net x y layer} {
     lappend ::pins [list $channel $net $x $y $layer]
 }
@@ -361,7 +356,6 @@ proc mos {name x y channel flip guard {gates ""}} {
         set ::extent($cell) [list [expr {$x - $ringx - 0.145}] [expr {$y - $ringy - 0.145}] \
                                  [expr {$x + $ringx + 0.145}] [expr {$y + $ringy + 0.145}]]
         reach [expr {$y + $ringy + 0.145}]
-        span [expr {$x + $ringx + 0.145}]
     } else {
         if {$fingers > 1} {
             rect m1 $first [expr {$gy - 0.115}] $last [expr {$gy + 0.115}]
@@ -379,8 +373,8 @@ proc mos {name x y channel flip guard {gates ""}} {
 # drawn length, so Magic extracts it 4.16 um short, and every bend adds 0.13 um.
 # The wide one comes out 1.2 um long, less 0.21 um a bend. The drawn length is
 # set so that the extracted one is the schematic's. Segments are kept on a
-# 0.01 um grid, since the generator halves them and an odd 0.005 um step
-# extracts 0.37 um long.
+# 0.01 um grid, since the generator halves them and a segment on an odd
+# 0.005 um step extracts about 0.09 um long.
 proc resistor {name x y channel {flip 0}} {
     lassign $::device($name) kind width length segments - end1 end2
     set variant [string map {. p} [format %.2f $width]]
@@ -409,7 +403,6 @@ proc resistor {name x y channel {flip 0}} {
     }
     set ::extent($cell) [list $x $y [expr {$cx + $ringx + 0.145}] [expr {$cy + $ringy + 0.145}]]
     reach [expr {$cy + $ringy + 0.145}]
-    span [expr {$cx + $ringx + 0.145}]
     return [expr {$cx + $ringx + 0.145}]
 }
 
@@ -592,7 +585,6 @@ proc ring {kind channel cells {flip 0} {far ""}} {
         }
     }
     reach [expr {$y2 + 0.085}]
-    span [expr {$x2 + 0.085}]
     return [expr {$x2 + 0.085}]
 }
 
@@ -833,7 +825,6 @@ set cells {}
 set channels {}
 set trunk_at {}
 set top 0.0
-set right 0.0
 set left 18.2
 set lane [expr {$left - 0.5}]
 
@@ -949,8 +940,8 @@ set y [tracks c3 {
 
 # NMOS cascodes, clamps and mirror facing down, and the NCAS diode facing up
 # over the clamps, level with the mirror's top
-# The cascodes sit over the PMOS ones, and EAOUT has a track at each side of
-# the channel between them, joined by its trunk.
+# EAOUT has a track at each side of the channel between the two cascode rows,
+# joined by its trunk, and the clamps on EAOUT sit nearest that trunk.
 set x [row $left $y c3 {xclamp xtop1} 1]
 set x [ring n c3 [group [expr {$x + $ring_gap}] $y {{c3 1 {dmirror xmca xmcb xmcb xmca dmirror} c4}}] 1 c4]
 set clamps {xtop2 xtopsw}
