@@ -111,18 +111,18 @@ array set device {
     xinp2     {n   100   1     10  1   FOLDA  VREF   TAIL}
     xinn1     {n   100   1     10  1   FOLDB  FB     TAIL}
     xinn2     {n   100   1     10  1   FOLDB  FB     TAIL}
-    xfolda0   {p   22    2     1   2   FOLDA  PBIAS  VIN}
+    xfolda0   {p   52    4     2   2   FOLDA  PBIAS  VIN}
     xfolda1   {p   218   2     4   4   FOLDA  PBIAS  FOLDAS}
     xfoldasw  {p   20    0.5   4   1   FOLDAS RANGEB VIN}
-    xfoldb0   {p   22    2     1   2   FOLDB  PBIAS  VIN}
+    xfoldb0   {p   52    4     2   2   FOLDB  PBIAS  VIN}
     xfoldb1   {p   218   2     4   4   FOLDB  PBIAS  FOLDBS}
     xfoldbsw  {p   20    0.5   4   1   FOLDBS RANGEB VIN}
     xcasa     {p   50    0.5   4   2   MIRIN  PCAS   FOLDA}
     xcasb     {p   50    0.5   4   2   EAOUT  PCAS   FOLDB}
     xmca      {n   25    0.5   2   2   MIRIN  NCAS   MIRA}
     xmcb      {n   25    0.5   2   2   EAOUT  NCAS   MIRB}
-    xmba      {n   50    2     4   2   MIRA   MIRIN  VSS}
-    xmbb      {n   50    2     4   2   MIRB   MIRIN  VSS}
+    xmba      {n   100   4     4   2   MIRA   MIRIN  VSS}
+    xmbb      {n   100   4     4   2   MIRB   MIRIN  VSS}
     xrgain0a  {r   0.35  75    4   -   EAOUT  RH1}
     xrgain0b  {r   0.35  75    4   -   RH1    RMID}
     xrgain1a  {r   0.35  75    4   -   RMID   RL1}
@@ -151,7 +151,7 @@ array set device {
 
     dquad     {n   20    1     2   1   VSS    VSS    VSS}
     dmirror   {n   6.25  0.5   1   1   VSS    VSS    VSS}
-    dbase     {n   6.25  2     1   1   VSS    VSS    VSS}
+    dbase     {n   12.5  4     1   1   VSS    VSS    VSS}
     dfold     {p   13.625 2    1   1   VIN    VIN    VIN}
     dcascode  {p   6.25  0.5   1   1   VIN    VIN    VIN}
 }
