@@ -22,7 +22,7 @@ xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vmon) v(xdut.xopen.eaout) v(loadctl)
-tran 10n 45u
+tran 10n 45u 0 50n
 let imon = -i(vmon)
 let eaout = v(xdut.xopen.eaout)
 wrdata accuracy.txt v(vout) imon eaout v(loadctl)

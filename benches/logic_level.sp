@@ -18,6 +18,7 @@ fusrail logic_level: wake-up, standby and quiescent current from 1.8 V logic
 .param en_tr={logic_case == 1 ? 1m : 10n}
 .csparam t_stop={logic_case == 1 ? 750u : (logic_case == 0 ? 60u : 100u)}
 .csparam case={logic_case}
+.csparam t_max={logic_case == 1 ? 50n : 10n}
 
 vensrc   ensrc   0 pwl(0 {en_from} {en_t0} {en_from} {en_t0+en_tr} {en_to})
 vloadctl loadctl 0 {iload}
@@ -33,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 echo "logic_case = $&case" > logic_level.par
 save v(vout) i(vmon) v(en) i(vin_meter)
-tran 10n $&t_stop
+tran 10n $&t_stop 0 $&t_max
 let imon = -i(vmon)
 wrdata logic_level.txt v(vout) imon v(en) i(vin_meter)
 .endc

@@ -31,7 +31,7 @@ namespace eval post {
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
                       core_ac load_release load_onset line_step supply_ramp
-                      logic_level trim power_good}
+                      logic_level trim power_good regulate_dc}
 }
 
 # ==============================================================================
@@ -165,6 +165,14 @@ proc post::regulate {} {
         lassign [tail_means $table $settle_window {v(vout) imon}] vout ibias
         require_alive $vout $ibias
         figure vout_v $vout
+    }
+}
+
+proc post::regulate_dc {} {
+    attempt vout_v {
+        set op [values regulate_dc.op {vout ibias}]
+        require_alive [dict get $op vout] [dict get $op ibias]
+        figure vout_v [dict get $op vout]
     }
 }
 

@@ -21,7 +21,7 @@ xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vmon) v(en) v(xdut.xopen.eaout) i(vin_meter)
-tran 10n 40u
+tran 10n 40u 0 50n
 let imon = -i(vmon)
 wrdata regulate.txt v(vout) imon
 .endc

@@ -28,7 +28,7 @@ xmon monsup xdut.xopen.nbias_core 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vmon) v(xdut.xopen.eaout) v(trim0) v(trim1) v(trim2) v(trim3)
-tran 10n 55u
+tran 10n 55u 0 20n
 let imon = -i(vmon)
 let eaout = v(xdut.xopen.eaout)
 wrdata trim.txt v(vout) imon eaout v(trim0) v(trim1) v(trim2) v(trim3)

@@ -16,8 +16,11 @@ xrfall PGFALL PGRISE VSS sky130_fd_pr__res_high_po w=0.69 l=9.87
 xrrise PGRISE FB     VSS sky130_fd_pr__res_high_po w=0.69 l=14.54
 
 * below FB, less the seven trim units and the 8-unit switch in at code 0000
+* xrbot is 5 um longer than a 2/3 ratio needs, which sets code 0000 0.33 %
+* low. The untrimmed output then sits in the middle of its spread from no load
+* to full load over both ranges, the corners and mismatch.
 xrmid  FB     LOWER  VSS sky130_fd_pr__res_high_po w=0.69 l=252
-xrbot  LOWER  TRIM1H VSS sky130_fd_pr__res_high_po w=0.69 l=225.02
+xrbot  LOWER  TRIM1H VSS sky130_fd_pr__res_high_po w=0.69 l=230.03
 
 * ==============================================================================
 * Trim segments

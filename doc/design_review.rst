@@ -118,8 +118,8 @@ The first cut was reviewed from its netlists and waveforms, with the crossings a
    * - C9
      - After EN was low for 0.2 or 2 us under 10 mA, the input current peaked at 64.8 mA at ff_hot and 80.6 mA at ff, 0 C and 3.0 V, above the plan's 60 mA start-up budget. The buffer's cap runs at its fast-process ceiling while the pass device recharges the output, and 10 mA of the peak is the load.
      - minor
-     - None in the circuit, because the cold wake-up meets the budget and the peak lasts about 1 us. The datasheet states the figure, and the input supply must deliver it.
-     - The project's row reenable_inrush (at most 85 mA, which covers the crossing's 80.6 mA).
+     - First none, because the cold wake-up met the budget. The review of the extracted core took it up again as E7, and the cap gate is now held against the driver's kick.
+     - The project's row reenable_inrush, now at most 70 mA (E7).
 
 3. Change of the start-up
 -------------------------
@@ -146,3 +146,138 @@ The plan's start-up was a one-shot kick from EN with a level-sensitive injector 
      - the sense, at 3.7 units, turns it off at 10 to 50 % of the final current (failure note Injector threshold over the corners)
    * - Pull-up gated by EN instead of ENB
      - 14 of 18 bias_start runs give no value, so the row fails (planted fault injector_enable)
+
+4. Review of the extracted core
+-------------------------------
+
+The drawn core, its extracted netlist, the model and the datasheet were reviewed on a clean clone whose CI was green, with short decks of the review's own run on the extracted core at tt, ss_cold and ff_hot, and the macro tried as a new user would from the README alone. The table gives each finding with its failing case as found, its severity, the fix, and the row or run that covers it now. Present figures are from `signoff run signoff/fusrail.toml` on the extracted core (input stages, bias and EA drawn, the rest schematic), `signoff run signoff/fusrail_core.toml` for the core alone, and the block benches named. Findings E8 to E12 belong to the model, the datasheet and the tooling, which are taken up with the model of the complete macro, and E14 to E16 are to be stated in its datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - At ff_hot and 3.0 V input, EN at 1.8 V left VOUT at 0 V, because EN gated PMOS off switches in the bias and the buffer's GATE pull-up directly, and at 1.8 V they still had 1.2 V of gate drive.
+     - serious
+     - Every pin passes through its own stage in fusrail_inputs, an NMOS gated by the pin into a weak pull-up and a VIN-level inverter, and only the VIN-level lines ENI, ENB, RANGEI and SHORT1 to SHORT8 reach the other blocks. The stages switch between 0.64 and 1.00 V at every corner and crossing (inputs_block, schematic).
+     - The project's rows wake_logic (EN and RANGE at 1.2 V, 9.61 us at worst, ss_cold), standby_logic (EN at 0.5 V with RANGE and TRIM at 1.2 and 0.5 V, 0.018 uA at worst, ff_hot), iq_logic_low and iq_logic_high (pins at 1.2 and 0.5 V, 2.5 and 3.0 V input, tt, 21.4 and 87.1 uA).
+   * - E2
+     - Load regulation was 1.4 to 1.75 mV/mA in high range and 15.8 mV/mA in low range, and at no load the output sat 0.56 to 0.97 % above 1.8 V, reaching +1.455 % at 3 sigma at ff_hot. The low range's own spread, checked here, was wider still: 9.1 mV of sigma at tt gave 1.8365 V at 3 sigma at no load.
+     - serious
+     - The low-range fold sources and the EA's NMOS mirror are drawn at four times their area, which halves the low range's output sigma (failure note Low-range output spread from the fold sources). Raising the loop's DC gain, which sets the load regulation, is the next step of the design.
+     - The project's rows accuracy_no_load (high range, no load) and accuracy_low_range (low range, 0 and 1 mA), 3 sigma of 20 samples at every corner, worst 1.8254 and 1.8258 V at tt against 1.827 V.
+   * - E3
+     - The shared guard rings were drawn in locali alone, 0.17 um wide, and tied at one corner, so their far side sat kilo-ohms from the rail.
+     - medium
+     - Every ring is strapped on metal1 with contacts along each side. Shared rings are tied at all four corners, a device's own ring at the two corners facing its channel.
+     - DRC in both decks and LVS, `signoff run signoff/fusrail_core.toml`.
+   * - E4
+     - EAOUT carried 30.6 fF of wiring, which lowered the EA pole by 24 %.
+     - medium
+     - EAOUT leaves the core on its west side, where the buffer is placed, on the innermost trunk, and its tracks lie beside nets that end before its span. It carries 19.5 fF (`make pex`), short of the 15 fF aimed for after three layouts, so the item stands open in signoff/pending (failure note EAOUT wiring of the redrawn core).
+     - The core's ea_pole row, 0.927 MHz at worst (low range, ss_cold) against 0.8 MHz.
+   * - E5
+     - The bias resistor was drawn as 52 segments with 51 bends, and its comment said 232 kOhm where 237.8 kOhm was simulated.
+     - low
+     - Twelve segments of 20.06 um, which extract as 237.99 um and 237.8 kOhm at tt, as the netlist's and the layout script's comments now say.
+     - LVS, and the bias_start row at every corner (1.28 us at worst, ff_hot).
+   * - E6
+     - The reference diodes sat far from their copies, PBIAS coupled unevenly to its neighbours in one channel, the layout script carried two dead dummy lines, and the datasheet claimed interdigitation that is not drawn.
+     - low
+     - Each reference diode sits beside its copies (the beta multiplier under the EA's tail, the PBIAS diode and NCAS source in the fold ring, the PCAS and NCAS diodes beside their cascodes). The layout script stops with an error if PBIAS runs beside any net but VIN, VSS, NBIAS, NCAS or PCAS. The dead lines are gone.
+     - LVS and the layout script's own neighbour check in `make layout`. The datasheet's layout section is rewritten with the model of the complete macro.
+   * - E7
+     - After EN was low for 0.2 or 2 us under 10 mA, the input current peaked at 64.8 mA at ff_hot and 80.6 mA at ff, 0 C and 3.0 V, against 60 mA of start-up current plus the load.
+     - medium
+     - The cap's gate-drain capacitance kicked its gate up when the driver turned on, and the stack that sets it took about 1 us to pull it back. A 0.4 pF MIM capacitor now holds the cap's gate (failure note Start-up current doubled after a short EN-low pulse).
+     - The project's row reenable_inrush, now at most 70 mA at every corner, 58.9 mA at worst (ff_hot, 2 us), and the crossing record.
+   * - E8
+     - The model had no TRIM or PG, read an X or Z on EN or RANGE as 0, did not check its input voltage or load, and could not be compiled without ngspice and the PDK.
+     - serious
+     - Taken up with the model of the complete macro. Until then the model runs at code 0000 with PG ignored.
+     - signoff/pending (power_good_model); the model_wake and model_wake_time rows still hold at code 0000.
+   * - E9
+     - `make sim` failed on a fresh clone, `make layout`, `make pex` and `make model` deleted build/gds under a running sign-off, and a wrong PDK_ROOT was not reported.
+     - medium
+     - Taken up with the model of the complete macro.
+     - Not yet covered.
+   * - E10
+     - The datasheet's Typ column held the figure nearest the limit, and it lacked absolute maximum ratings, input levels, dropout, line and load regulation, noise, current limit, application circuit and dimensions.
+     - medium
+     - Taken up with the datasheet of the complete macro.
+     - Not yet covered.
+   * - E11
+     - The tooling outweighed the IP, with one monitor typed into 18 decks, repeated constants and uncustomary terms.
+     - low
+     - Taken up with the model of the complete macro.
+     - Not yet covered.
+   * - E12
+     - The block notes carried stale budgets taken with the other block's first cut.
+     - low
+     - The notes of the blocks changed here (inputs, core, divider, power good) give present figures with their runs. The others follow with the model of the complete macro.
+     - The block notes in doc/blocks.
+   * - E13
+     - A 1 ms EN ramp made the bias chatter for 28 to 43 us while EN crossed its level, with the input current pulsing between 0.2 mA and 16 to 30 mA.
+     - medium
+     - EN's input stage has hysteresis: a second pull-up, eight times the hold one, conducts only while disabled, which gives 148 to 198 mV between the rising and falling levels over the corners and crossings (inputs_block, schematic).
+     - The project's rows en_slow (no fall of the input current below 1 mA after it passes 5 mA, before VOUT is within 1 %, EN ramped to 1.8 V over 1 ms) and en_slow_settle (VOUT within 1 % no later than 20 us after EN passes 1.2 V), both met at every corner with no fall.
+   * - E14
+     - With VIN falling from 2.5 V to 0 in 10 us at no load, the pass channel conducted from VOUT to VIN at up to 129.8 mA from 3.0 V.
+     - medium
+     - None in the specification's scope. The datasheet of the complete macro states it.
+     - Not yet covered.
+   * - E15
+     - EN toggled 2.5 us high and 2.5 us low at 10 mA let VOUT fall to 0.10 V at ss_cold, because each high phase loses 0.5 to 1.2 us to the restart.
+     - low
+     - None: EN is a static pin. The datasheet of the complete macro states the least EN high and low times.
+     - Not yet covered.
+   * - E16
+     - An output pre-biased to 2.0 V stayed above 1.827 V for about 17 us after EN at 1 mA, because the macro cannot sink current.
+     - low
+     - None: the load alone discharges the output. The datasheet of the complete macro states it.
+     - Not yet covered.
+
+5. Review of the trim, power-good and logic-input plan
+-----------------------------------------------------
+
+The revised plan, with trim segments at the foot of the divider, a power-good comparator and 1.8 V logic inputs, was reviewed by hand calculation before any of it was designed. The table gives each finding with the fix now built and the rows that cover it, with figures from `signoff run signoff/fusrail.toml` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The buffer's GATE pull-up could only be gated by the EN pin, so at 2.5 V with EN at 1.2 V it drew about 2.8 uA a square through the driver, which broke the low-range quiescent row. The comparator had the same gap for ENB.
+     - serious
+     - fusrail_inputs gives ENI and ENB at VIN level to the bias, the EA, the buffer and the comparator.
+     - iq_logic_low and iq_logic_high at 2.5 and 3.0 V input (21.4 and 87.1 uA at tt), and the quiescent rows (20.4 and 84.2 uA).
+   * - D2
+     - The trim switches would have been driven at pin level, with about 0.1 V of overdrive at ss, 0 C with TRIM at 1.2 V and 0.4 to 1.1 uA of leakage at ff, 85 C with TRIM at 0.5 V, and bit 3 had no complement.
+     - medium
+     - TRIM goes through VIN-level stages gated by ENI, and the divider receives SHORT1, SHORT2, SHORT4 and SHORT8 (the complement of TRIM3). Each switch's resistance is in proportion to its segment, so every step is one unit.
+     - trim_step (0.220 to 0.278 %), standby_logic with TRIM at 1.2 and 0.5 V.
+   * - D3
+     - With 1.44 kOhm units the range was +1.46 and -1.53 %, short of the untrimmed spread plus the reference's error.
+     - medium
+     - Units of 1.808 kOhm (res_high_po, 2.85 by 14.59 um) give a step of 0.25 % and a range of +1.81 to +1.86 % and -1.85 to -1.90 % over the corners.
+     - trim_range and trim_range_low at 2.2 V and 10 mA, the first with the output still regulated at code 0111 at ss_cold, and trim_accuracy (-0.238 % at 3 sigma of 20 samples, tt).
+   * - D4
+     - A transmission gate at the PG taps would have been nearly off at 2.2 V, ss, 0 C, so the PG delay would have swung tenfold over the corners.
+     - low
+     - No switch sits at the taps. One input pair compares VREF with PGRISE and another with PGFALL, and PG steers the tail between them with switches on the tails' drains, which have nearly the whole input as gate drive.
+     - pg_rise, pg_fall and pg_wake at every corner (PG rises 0.36 us at worst after VOUT is within 1 %, ss_cold).
+   * - D5
+     - The thresholds move with the trim code, to about 96.8 and 97.2 % rising and 94.7 and 95.3 % falling at codes 0111 and 1000.
+     - low
+     - None needed. The rows hold both thresholds at codes 0000, 0111 and 1000. Measured against the output settled at each code, the thresholds sit 0.3 to 0.6 % below the taps' 97 and 95 %, because the output settles about 0.4 % above its ideal trimmed value.
+     - pg_rise (96.39 to 96.88 %), pg_fall (94.39 to 94.96 %), pg_hysteresis (1.83 % at least), and the tt rows with 20 mismatch samples (96.08 to 96.92 % and 94.28 to 95.04 %).

@@ -4,7 +4,7 @@ fusrail_ea
 1. Design
 ---------
 
-The error amplifier is an NMOS-input folded cascode. The input pair (INP on VREF, INN on FB) is 200 um² a side in two devices each, for about 0.6 mV of threshold sigma a device, and runs in weak inversion so that the tail node keeps its headroom at the slow corner. The pair folds into PMOS cascodes and a wide-swing NMOS cascode mirror. The cascodes keep the W/L that PCAS and NCAS are generated for, at L = 0.5 um, so that their drains add as little capacitance to OUT as possible. RANGE adds a second leg to the tail and to each fold source through series switches.
+The error amplifier is an NMOS-input folded cascode. The input pair (INP on VREF, INN on FB) is 200 um² a side in two devices each, for about 0.6 mV of threshold sigma a device, and runs in weak inversion so that the tail node keeps its headroom at the slow corner. The pair folds into PMOS cascodes and a wide-swing NMOS cascode mirror. The low-range fold sources (52/4 um) and the mirror devices (100/4 um) are drawn at four times the area that their current needs, because each fold source carries nearly three times a pair device's current and multiplies its own mismatch into the input (failure note Low-range output spread from the fold sources). The cascodes keep the W/L that PCAS and NCAS are generated for, at L = 0.5 um, so that their drains add as little capacitance to OUT as possible. RANGE adds a second leg to the tail and to each fold source through series switches.
 
 The output resistance is set by one string of eight res_high_po units of 76 kOhm each, which runs from OUT to VREP. Each range has its own replica of the driver. The high-range replica hangs on the tap RMID, two units from OUT, and the low-range replica on VREP at the end of the string. RANGE switches only the replicas' feet and current sources, because a switch inside the string would sit near 1.1 V at ss, 0 C and 2.2 V, where a thick-oxide NMOS gated from VIN does not turn on. Each replica sets the point where the string carries no current near the gate voltage that the driver needs at the range's full load, and the output error is the string current divided by the pair's transconductance.
 
@@ -38,9 +38,9 @@ The ports are listed in the table below.
    * - NCAS, PCAS
      - input
      - cascode gates
-   * - RANGE
+   * - RANGEI
      - input
-     - high selects the high range
+     - high selects the high range, at VIN level from the RANGE input stage
    * - ENB
      - input
      - high clamps OUT to VSS
@@ -234,7 +234,47 @@ The regulated output at 1 mA and with no load is given below, from the regulate 
      - 1.8089
      - 1.8175
 
-At the crossings the low range at 1 mA lies between 1.7956 V (ff_hot_low) and 1.7987 V (ff_hot_rc_high), and with no load the output is at most 1.8168 V.
+At the crossings the low range at 1 mA lies between 1.7956 V (ff_hot_low) and 1.7987 V (ff_hot_rc_high), and with no load the output is at most 1.8168 V. These figures predate the divider's present set point, which lowers every output by 0.33 %.
+
+The load regulation of each range is given below at the operating point, from the regulate_dc bench on the extracted core with the present divider (`signoff sim signoff/fusrail.toml regulate_dc --samples 0 --at iload=0,1e-4,1e-3,1e-2 --at range=0,1`, input at the corner's own voltage). A transient settles too slowly at no load to give these figures, because the loop's crossover there lies near 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - High range, output at no load (V)
+     - 1.8060
+     - 1.8050
+     - 1.8126
+   * - High range, output at 10 mA (V)
+     - 1.7938
+     - 1.7910
+     - 1.7971
+   * - High range, 0 to 10 mA (mV/mA)
+     - 1.22
+     - 1.40
+     - 1.55
+   * - High range, 0.1 to 10 mA (mV/mA)
+     - 0.98
+     - 1.15
+     - 0.93
+   * - Low range, output at no load (V)
+     - 1.8051
+     - 1.8045
+     - 1.8092
+   * - Low range, output at 1 mA (V)
+     - 1.7911
+     - 1.7886
+     - 1.7943
+   * - Low range, 0 to 1 mA (mV/mA)
+     - 14.0
+     - 15.9
+     - 14.9
+
+The rows accuracy_no_load and accuracy_low_range hold these outputs within 1.5 % of 1.8 V at 3 sigma of 20 mismatch samples at every corner.
 
 6. Regulator rows
 -----------------
