@@ -30,30 +30,30 @@ xrbot  LOWER  TRIM1H VSS sky130_fd_pr__res_high_po w=0.69 l=230.03
 * high. Every switch sits within 0.14 V of VSS, so it has the whole input less
 * that as gate drive.
 *
-* A unit is 1.808 kOhm, of which one switch unit takes back 19 Ohm, so a step
+* A unit is 1.835 kOhm, of which one switch unit takes back 19 Ohm, so a step
 * is 0.25 % of the output. res_high_po of w = 2.85 is 143.3 Ohm plus
 * 114.08 Ohm/um at tt. At that width a unit's mismatch sigma is 0.4 %, against
 * 2 % at w = 0.69, where the contact head is a quarter of a unit.
 
 * segments
-xru1a TRIM1H TRIM2H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru1a TRIM1H TRIM2H VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
 
-xru2a TRIM2H RU2    VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru2b RU2    TRIM4H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru2a TRIM2H RU2    VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru2b RU2    TRIM4H VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
 
-xru4a TRIM4H RU4A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru4b RU4A   RU4B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru4c RU4B   RU4C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru4d RU4C   TRIM8H VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru4a TRIM4H RU4A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru4b RU4A   RU4B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru4c RU4B   RU4C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru4d RU4C   TRIM8H VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
 
-xru8a TRIM8H RU8A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8b RU8A   RU8B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8c RU8B   RU8C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8d RU8C   RU8D   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8e RU8D   RU8E   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8f RU8E   RU8F   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8g RU8F   RU8G   VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
-xru8h RU8G   VSS    VSS sky130_fd_pr__res_high_po w=2.85 l=14.59
+xru8a TRIM8H RU8A   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8b RU8A   RU8B   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8c RU8B   RU8C   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8d RU8C   RU8D   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8e RU8D   RU8E   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8f RU8E   RU8F   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8g RU8F   RU8G   VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
+xru8h RU8G   VSS    VSS sky130_fd_pr__res_high_po w=2.85 l=14.83
 
 * switches
 * Each switch's on-resistance is in proportion to the segment it shorts, so
