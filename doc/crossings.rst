@@ -6,7 +6,7 @@ This file is written by `make crossings` from fresh runs. Do not edit it by hand
 1. Crossings
 ------------
 
-The short benches were run once at each crossing of process, input, temperature and passives that the CI corners leave out. Each cell gives the worst figure of the row at that corner, marked with the netlist of the core that the run simulated (its schematic, or its extracted layout). The gate buffer, pass device and divider are always schematic. The crossings are the following.
+The short benches were run once, without mismatch samples, at each crossing of process, input, temperature and passives that the CI corners leave out. Each cell gives the worst figure of the row at that corner, marked with the netlist of the core that the run simulated (its schematic, or its extracted layout). The gate buffer, pass device and divider are always schematic. The crossings are the following.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +55,13 @@ The short benches were run once at each crossing of process, input, temperature 
 
 The runs were made with the commands below, one a corner.
 
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner ss_hot --out build/crossings/ss_hot``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner ff_hot_low --out build/crossings/ff_hot_low``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner ff_cold --out build/crossings/ff_cold``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner ss_cold_rc_low --out build/crossings/ss_cold_rc_low``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner ff_hot_rc_high --out build/crossings/ff_hot_rc_high``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner tt_rc_high --out build/crossings/tt_rc_high``
-* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable --corner tt_rc_low --out build/crossings/tt_rc_low``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner ss_hot --samples 0 --out build/crossings/ss_hot``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner ff_hot_low --samples 0 --out build/crossings/ff_hot_low``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner ff_cold --samples 0 --out build/crossings/ff_cold``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner ss_cold_rc_low --samples 0 --out build/crossings/ss_cold_rc_low``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner ff_hot_rc_high --samples 0 --out build/crossings/ff_hot_rc_high``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner tt_rc_high --samples 0 --out build/crossings/tt_rc_high``
+* ``signoff sim benches/crossings.toml regulate wake stability load_step psrr bias_start reenable logic_level trim power_good --corner tt_rc_low --samples 0 --out build/crossings/tt_rc_low``
 
 The table gives the row, its limit and the worst figure at each crossing.
 
@@ -80,121 +80,283 @@ The table gives the row, its limit and the worst figure at each crossing.
      - tt_rc_low
    * - Regulated output, 1 mA, both ranges, typical corner
      - at least 1.773, at most 1.827 V
-     - 1.8092 (extracted)
-     - 1.807 (extracted)
-     - 1.8054 (extracted)
-     - 1.8063 (extracted)
-     - 1.8082 (extracted)
-     - 1.8063 (extracted)
-     - 1.8069 (extracted)
+     - 1.79 (extracted)
+     - 1.7894 (extracted)
+     - 1.7922 (extracted)
+     - 1.7899 (extracted)
+     - 1.7923 (extracted)
+     - 1.7899 (extracted)
+     - 1.7915 (extracted)
    * - Regulated output, 1 mA, both ranges
      - at least 1.773, at most 1.827 V
-     - 1.8092 (extracted)
-     - 1.807 (extracted)
-     - 1.8054 (extracted)
-     - 1.8063 (extracted)
-     - 1.8082 (extracted)
-     - 1.8063 (extracted)
-     - 1.8069 (extracted)
+     - 1.79 (extracted)
+     - 1.7894 (extracted)
+     - 1.7922 (extracted)
+     - 1.7899 (extracted)
+     - 1.7923 (extracted)
+     - 1.7899 (extracted)
+     - 1.7915 (extracted)
    * - Enable to within 1 % of final, high range, 1 mA
      - at most 20 us
-     - 7.4109 (extracted)
-     - 7.7483 (extracted)
-     - 6.4213 (extracted)
-     - 6.8168 (extracted)
-     - 6.808 (extracted)
-     - 7.7442 (extracted)
-     - 6.0097 (extracted)
+     - 8.0485 (extracted)
+     - 8.4086 (extracted)
+     - 7.0461 (extracted)
+     - 7.2937 (extracted)
+     - 7.698 (extracted)
+     - 8.575 (extracted)
+     - 6.4952 (extracted)
    * - Loop phase margin, low range, 0 to 1 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 76.056 (extracted)
-     - 73.959 (extracted)
-     - 67.553 (extracted)
-     - 75.494 (extracted)
-     - 70.229 (extracted)
-     - 71.506 (extracted)
-     - 73.786 (extracted)
+     - 73.208 (extracted)
+     - 70.28 (extracted)
+     - 63.295 (extracted)
+     - 72.768 (extracted)
+     - 65.867 (extracted)
+     - 67.708 (extracted)
+     - 70.723 (extracted)
    * - Loop phase margin, high range, 0 to 10 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 74.056 (extracted)
-     - 73.515 (extracted)
-     - 70.912 (extracted)
-     - 74.745 (extracted)
-     - 71.4 (extracted)
-     - 73.966 (extracted)
-     - 72.991 (extracted)
+     - 67.534 (extracted)
+     - 66.976 (extracted)
+     - 64.127 (extracted)
+     - 67.134 (extracted)
+     - 64.192 (extracted)
+     - 66.348 (extracted)
+     - 65.272 (extracted)
    * - Undershoot for a 0.1 to 10 mA load step in 1 us, high range, 2.5 V input
      - at most 100 mV
-     - 11.655 (extracted)
-     - 10.935 (extracted)
-     - 8.5079 (extracted)
-     - 8.6883 (extracted)
-     - 11.741 (extracted)
-     - 10.547 (extracted)
-     - 8.8416 (extracted)
+     - 11.622 (extracted)
+     - 10.948 (extracted)
+     - 8.5323 (extracted)
+     - 8.6788 (extracted)
+     - 11.761 (extracted)
+     - 10.543 (extracted)
+     - 8.8382 (extracted)
    * - PSRR at 100 kHz, high range, 10 mA, 2.5 V input
      - at least 25 dB
-     - 45.316 (extracted)
-     - 45.225 (extracted)
-     - 46.099 (extracted)
-     - 47.065 (extracted)
-     - 44.478 (extracted)
-     - 45.256 (extracted)
-     - 46.944 (extracted)
+     - 45.512 (extracted)
+     - 45.286 (extracted)
+     - 46.051 (extracted)
+     - 47.116 (extracted)
+     - 44.534 (extracted)
+     - 45.3 (extracted)
+     - 46.983 (extracted)
    * - Bias current at 90 % of final after enable or input is up
      - at most 2 us
-     - 1.7937 (extracted)
-     - 1.4515 (extracted)
-     - 0.42819 (extracted)
-     - 0.91735 (extracted)
-     - 0.73646 (extracted)
-     - 0.6937 (extracted)
-     - 0.74751 (extracted)
+     - 1.9703 (extracted)
+     - 1.6602 (extracted)
+     - 0.38312 (extracted)
+     - 0.84155 (extracted)
+     - 0.834 (extracted)
+     - 0.61423 (extracted)
+     - 0.67028 (extracted)
    * - PSRR at DC, high range, 10 mA, 2.5 V input
      - at least 60 dB
-     - 47.333 (extracted), **missed**, stretch row
-     - 48.026 (extracted), **missed**, stretch row
-     - 49.006 (extracted), **missed**, stretch row
-     - 48.959 (extracted), **missed**, stretch row
-     - 47.333 (extracted), **missed**, stretch row
-     - 47.753 (extracted), **missed**, stretch row
-     - 49.323 (extracted), **missed**, stretch row
+     - 47.372 (extracted), **missed**, stretch row
+     - 47.965 (extracted), **missed**, stretch row
+     - 48.848 (extracted), **missed**, stretch row
+     - 48.864 (extracted), **missed**, stretch row
+     - 47.253 (extracted), **missed**, stretch row
+     - 47.638 (extracted), **missed**, stretch row
+     - 49.235 (extracted), **missed**, stretch row
    * - Loop gain margin to 1 GHz, high range, 10 mA, ESR 20 mOhm
      - at least 10 dB
-     - 26.564 (extracted)
-     - 26.63 (extracted)
-     - 22.838 (extracted)
-     - 23.591 (extracted)
-     - 25.333 (extracted)
-     - 24.946 (extracted)
-     - 22.799 (extracted)
+     - 26.259 (extracted)
+     - 26.507 (extracted)
+     - 22.573 (extracted)
+     - 23.236 (extracted)
+     - 25.14 (extracted)
+     - 24.609 (extracted)
+     - 22.645 (extracted)
    * - Enable to the last entry within 1 % of final, no load, both ranges
      - at most 20 us
-     - 7.6716 (extracted)
-     - 7.9764 (extracted)
-     - 6.6145 (extracted)
-     - 6.8907 (extracted)
-     - 7.0459 (extracted)
-     - 7.9592 (extracted)
-     - 6.2264 (extracted)
+     - 8.1808 (extracted)
+     - 8.5186 (extracted)
+     - 7.319 (extracted)
+     - 7.4195 (extracted)
+     - 7.8234 (extracted)
+     - 8.7412 (extracted)
+     - 6.6919 (extracted)
    * - Output peak after EN is low for 0.2 or 2 us, high range, 10 mA
      - at most 1.827 V
-     - 1.8029 (extracted)
+     - 1.8008 (extracted)
+     - 1.8005 (extracted)
+     - 1.8137 (extracted)
+     - 1.7978 (extracted)
+     - 1.8023 (extracted)
+     - 1.7982 (extracted)
      - 1.8009 (extracted)
-     - 1.8012 (extracted)
-     - 1.8024 (extracted)
-     - 1.8015 (extracted)
-     - 1.7999 (extracted)
-     - 1.807 (extracted)
+   * - Peak input current after EN is low for 0.2 or 2 us, high range, 10 mA
+     - at most 70 mA
+     - 36.428 (extracted)
+     - 35.704 (extracted)
+     - 60.517 (extracted)
+     - 43.634 (extracted)
+     - 47.536 (extracted)
+     - 43.18 (extracted)
+     - 52.569 (extracted)
    * - Peak input current during wake-up, 1 mA, both ranges
      - at most 60 mA
-     - 42.335 (extracted)
-     - 39.139 (extracted)
-     - 45.304 (extracted)
-     - 44.114 (extracted)
-     - 41.401 (extracted)
-     - 37.821 (extracted)
-     - 47.819 (extracted)
+     - 41.016 (extracted)
+     - 37.436 (extracted)
+     - 39.982 (extracted)
+     - 44.014 (extracted)
+     - 38.036 (extracted)
+     - 33.458 (extracted)
+     - 45.412 (extracted)
+   * - Falls of the input current below 1 mA after passing 5 mA, before VOUT is within 1 %, EN ramped to 1.8 V over 1 ms, 1 mA
+     - at most 0 
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+   * - VOUT within 1 % of final after EN passes 1.2 V, EN ramped to 1.8 V over 1 ms, 1 mA
+     - at most 20 us
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+     - 0 (extracted)
+   * - Enable to within 1 % of final, EN and RANGE at 1.2 V, high range, 1 mA
+     - at most 20 us
+     - 8.0615 (extracted)
+     - 8.4187 (extracted)
+     - 7.056 (extracted)
+     - 7.3084 (extracted)
+     - 7.7128 (extracted)
+     - 8.5902 (extracted)
+     - 6.5095 (extracted)
+   * - Input current with EN at 0.5 V, RANGE and TRIM at 1.2 V and at 0.5 V
+     - at most 1 uA
+     - 0.0045499 (extracted)
+     - 0.016563 (extracted)
+     - 0.0011033 (extracted)
+     - 0.00039176 (extracted)
+     - 0.018134 (extracted)
+     - 0.0013644 (extracted)
+     - 0.0013644 (extracted)
+   * - Quiescent current, no load, low range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
+     - at most 25 uA
+     - 23.699 (extracted)
+     - 22.969 (extracted)
+     - 19.264 (extracted)
+     - 24.918 (extracted)
+     - 19.852 (extracted)
+     - 18.489 (extracted)
+     - 25.793 (extracted), **missed**
+   * - Quiescent current, no load, high range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
+     - at most 120 uA
+     - 103.22 (extracted)
+     - 101.9 (extracted)
+     - 78.409 (extracted)
+     - 98.465 (extracted)
+     - 88.416 (extracted)
+     - 76.099 (extracted)
+     - 104.22 (extracted)
+   * - Output step between trim codes adjacent in value, 2.2 V, 10 mA
+     - at least 0.15, at most 0.35 %
+     - 0.22324 (extracted)
+     - 0.21964 (extracted)
+     - 0.2201 (extracted)
+     - 0.27779 (extracted)
+     - 0.21914 (extracted)
+     - 0.22199 (extracted)
+     - 0.22222 (extracted)
+   * - Output at code 0111 above code 0000, 2.2 V, 10 mA
+     - at least 1.5 %
+     - 1.8443 (extracted)
+     - 1.8048 (extracted)
+     - 1.8151 (extracted)
+     - 1.8561 (extracted)
+     - 1.8048 (extracted)
+     - 1.8321 (extracted)
+     - 1.8328 (extracted)
+   * - Output at code 1000 below code 0000, 2.2 V, 10 mA
+     - at least 1.8 %
+     - 1.8828 (extracted)
+     - 1.8469 (extracted)
+     - 1.8568 (extracted)
+     - 1.8938 (extracted)
+     - 1.8478 (extracted)
+     - 1.8727 (extracted)
+     - 1.8725 (extracted)
+   * - Output at PG's rising edge, codes 0000, 0111 and 1000
+     - at least 96, at most 98 %
+     - 96.388 (extracted)
+     - 96.481 (extracted)
+     - 96.608 (extracted)
+     - 96.512 (extracted)
+     - 96.502 (extracted)
+     - 96.559 (extracted)
+     - 96.493 (extracted)
+   * - Output at PG's falling edge, codes 0000, 0111 and 1000
+     - at least 94, at most 96 %
+     - 94.349 (extracted)
+     - 94.496 (extracted)
+     - 94.583 (extracted)
+     - 94.459 (extracted)
+     - 94.478 (extracted)
+     - 94.504 (extracted)
+     - 94.475 (extracted)
+   * - PG's rising threshold less its falling threshold
+     - at least 1 %
+     - 1.8616 (extracted)
+     - 1.8097 (extracted)
+     - 1.8602 (extracted)
+     - 1.8751 (extracted)
+     - 1.8619 (extracted)
+     - 1.8826 (extracted)
+     - 1.8374 (extracted)
+   * - PG edges through the overload and its release, one each way
+     - at least 2, at most 2 
+     - 2 (extracted)
+     - 2 (extracted)
+     - 2 (extracted)
+     - 2 (extracted)
+     - 2 (extracted)
+     - 2 (extracted)
+     - 2 (extracted)
+   * - Step at the VREF pin at a PG edge, driven through 10 kOhm
+     - at most 1.3 mV
+     - 0.71647 (extracted)
+     - 0.80324 (extracted)
+     - 0.78162 (extracted)
+     - 0.73924 (extracted)
+     - 0.45947 (extracted)
+     - 0.67355 (extracted)
+     - 0.82615 (extracted)
+   * - PG's rise after the output is within 1 % of final at wake-up, 1 mA
+     - at most 1 us
+     - 0.29558 (extracted)
+     - 0.24607 (extracted)
+     - 0.29505 (extracted)
+     - 0.31435 (extracted)
+     - 0.32307 (extracted)
+     - 0.3123 (extracted)
+     - 0.27674 (extracted)
+   * - PG before the output first passes 96 % of final at wake-up, 1 mA
+     - at most 0.1 V
+     - 0.0009178 (extracted)
+     - 0.00093999 (extracted)
+     - 0.0013331 (extracted)
+     - 0.00087979 (extracted)
+     - 0.0013635 (extracted)
+     - 0.0010715 (extracted)
+     - 0.0010714 (extracted)
+   * - PG with EN low, input steady or ramped from 0
+     - at most 0.1 V
+     - 0.00045795 (extracted)
+     - 0.00030875 (extracted)
+     - 0.0005849 (extracted)
+     - 0.00073047 (extracted)
+     - 0.00033626 (extracted)
+     - 0.00051941 (extracted)
+     - 0.00052153 (extracted)
 
 2. RANGE changes under load
 ---------------------------
@@ -212,31 +374,31 @@ RANGE was flipped at 1 mA after the output had settled, in each direction, with 
      - Settling (us)
    * - tt
      - low to high
-     - 21.8
-     - 9.5
-     - 1.33
+     - 22.6
+     - 9.4
+     - 1.42
    * - tt
      - high to low
-     - 9.5
-     - -9.5
-     - 0.92
+     - 12.1
+     - -9.4
+     - 2.22
    * - ss_cold
      - low to high
-     - 19.9
-     - 10.8
-     - 1.03
+     - 21.8
+     - 10.7
+     - 1.24
    * - ss_cold
      - high to low
-     - 10.8
-     - -10.8
-     - 1.11
+     - 13.2
+     - -10.7
+     - 2.43
    * - ff_hot
      - low to high
-     - 24.7
+     - 25.6
      - 8.8
-     - 1.59
+     - 1.79
    * - ff_hot
      - high to low
-     - 8.9
+     - 11.1
      - -8.8
-     - 0.83
+     - 2.09

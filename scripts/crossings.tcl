@@ -111,8 +111,8 @@ proc crossings::simulate {arguments} {
         return [join $command]
     }
     puts [join $command]
-    if {[catch {exec {*}$command >@ stdout 2>@ stderr}]} {
-        error "failed: [join $command]"
+    if {[catch {exec {*}$command >@ stdout 2>@ stderr}] && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+        error "could not run: [join $command]"
     }
     return [join $command]
 }

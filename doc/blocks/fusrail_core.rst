@@ -4,7 +4,7 @@ fusrail_core
 1. Layout
 ---------
 
-The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 129 um by 195 um, 25142 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell.
+The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 146 um by 201 um, 29379 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell.
 
 Devices stand in rows, and each row faces a routing channel of metal3 tracks, which every pin reaches on metal2. Nets that leave a channel run on metal4 trunks. The ports' trunks stand at the west edge, which faces the gate buffer and the divider, so EAOUT, NBIAS, ENI, ENB and the SHORT lines leave the core there. PBIAS, FOLDA and FOLDB run on west trunks too, and the other nets that span channels have trunks of their own over the rows, beside their devices. From the bottom, the rows hold the EN stage's hold pull-up, the input stages' NMOS with the injector's NMOS and the bias's off switches, the input stages' PMOS with the injector's pull-up, the bias's PMOS mirror, the beta multiplier, the cross-quad with the tail and the source resistor, the fold sources, the PMOS cascodes, the NMOS cascodes with the clamps and the mirror, and the gain string with its replicas.
 
@@ -19,11 +19,11 @@ The matched devices and the reference diodes are drawn as the table below gives.
    * - Input pair xinp1, xinp2, xinn1, xinn2
      - common-centroid cross-quad in two lines, with a dummy at both ends of each line
    * - Fold sources xfolda0, xfolda1, xfoldb0, xfoldb1
-     - interdigitated in one ring with dummies at both ends, the low-range legs in the middle, with the PBIAS diode xpb and the NCAS source xncsrc inside the dummies
+     - interdigitated in one ring with dummies at both ends, the low-range legs (52/4 um, two units of two fingers each) in the middle, with the PBIAS diode xpb and the NCAS source xncsrc inside the dummies
    * - PMOS cascodes xcasa, xcasb
      - ABBA with dummies, with the PCAS diode xpctop, xpcbot beside their ring
    * - NMOS cascodes xmca, xmcb, and mirror xmba, xmbb
-     - each pair ABBA with dummies, with the NCAS diode xnctop, xncbot between them
+     - each pair ABBA with dummies, the mirror in units of four fingers of 12.5/4 um, with the NCAS diode xnctop, xncbot between them
    * - Gain string xrgain0a to xrgain1f
      - eight identical snake units, xrgain0a's EAOUT end at the west
    * - Beta multiplier xn1, xn2a to xn2h
@@ -54,7 +54,7 @@ PBIAS runs only beside VIN, VSS, NBIAS, NCAS and PCAS, in every channel and amon
    * - LVS
      - match, 122 devices and the 18 ports
    * - EA first pole into the driver gate (project row ea_pole, at least 0.8 MHz)
-     - 0.965 MHz at worst, low range at ss_cold, extracted
+     - 0.927 MHz at worst, low range at ss_cold, extracted
    * - Planted fault crossquad_diagonal, the INP diagonal of the cross-quad on the FB gate
      - caught by LVS
 
@@ -68,15 +68,15 @@ The core_ac bench drives FB through the divider's own 80 kOhm at the level of VR
      - ss_cold
      - ff_hot
    * - Low
-     - 1.076
-     - 0.965
-     - 1.175
+     - 1.034
+     - 0.927
+     - 1.122
    * - High
-     - 2.472
-     - 2.423
-     - 2.515
+     - 2.430
+     - 2.371
+     - 2.481
 
-On the schematic core the low-range pole at ss_cold is 1.116 MHz (`signoff sim signoff/fusrail_core.toml core_ac --corner ss_cold --at range=0 --schematic -j 2`), so the layout costs it 14 %.
+On the schematic core the low-range pole at ss_cold is 1.079 MHz (`signoff sim signoff/fusrail_core.toml core_ac --schematic`), so the layout costs it 14 %.
 
 The planted fault injector_enable moves the injector pull-up's gate to ENI in the bias netlist and in this script alike. On a patched copy, built with `make layout`, `signoff sim signoff/fusrail.toml bias_start --corner tt -j 2` gives no value in any of its six cases, because the regulator is not alive afterwards, so the bias_start row fails.
 
@@ -91,21 +91,21 @@ The table gives the wiring capacitance of the nets that the loop is sensitive to
    * - Net
      - Wiring (fF)
    * - EAOUT
-     - 19.1
+     - 19.5
    * - EAOUT to FOLDB
      - 3.4
    * - RMID, the high-range replica
      - 14.6
    * - VREP, the low-range replica
-     - 10.4
+     - 11.5
    * - NBIAS
      - 167.0
    * - PBIAS
-     - 272.2
+     - 299.5
    * - PBIAS to FOLDA and to FOLDB
-     - 22.3 and 22.1
+     - 25.0 and 25.9
 
-EAOUT misses the 15 fF that the review of the extracted core asks for. About 5.6 fF of it lies inside the cascodes' drain strips and about 2.2 fF on the trunk that rises from the cascodes to the gain string's end, as the failure note eaout_wiring records.
+EAOUT misses the 15 fF that the review of the extracted core asks for. About 5.6 fF of it lies inside the cascodes' drain strips and about 2.2 fF on the trunk that rises from the cascodes to the gain string's end, as the failure note EAOUT wiring of the redrawn core records. It stands open in signoff/pending.
 
 The regulator's rows in `signoff run signoff/fusrail.toml` simulate this extracted netlist in place of the core's schematic. The connections from the core to the gate buffer, pass device and divider are not drawn, so cells/fusrail.spice keeps estimated wire loads on EAOUT, NBIAS, FB, ENI, ENB and the SHORT lines outside the core.
 

@@ -4,11 +4,13 @@ fusrail_gate_buffer
 1. Design
 ---------
 
-The EA output drives an NMOS driver (W = 24 um, L = 0.5 um) that sinks current from a diode-connected PMOS. The diode has the pass device's finger width and length at 1/50 of its width, so the pass current is 50 times the driver current while the pass device is saturated. A PMOS on EN holds GATE at VIN while the regulator is disabled.
+The EA output drives an NMOS driver (W = 24 um, L = 0.5 um) that sinks current from a diode-connected PMOS. The diode has the pass device's finger width and length at 1/50 of its width, so the pass current is 50 times the driver current while the pass device is saturated. A PMOS on ENI, the VIN-level enable from the input stages, holds GATE at VIN while the regulator is disabled.
 
 A wide NMOS in series with the driver's source caps the start-up current. The cap (W = 142 um, L = 1.2 um) is a 947:1 mirror of a stack of eight units of its own length (W = 1.2 um, L = 1.2 um), which runs in strong inversion at 0.5 uA. That current is half a unit copied from NBIAS by a 50 um² device at the NBIAS diode's length and folded by a PMOS pair at W/L = 0.25. A stack of units is used in place of one long diode so that the stack and the cap share a length and their ratio holds over the corners.
 
 At full load the cap is in triode, well below its saturation voltage, so a change of the unit current barely moves the driver's source and the EA output. Its saturation current sets the start-up current only when the EA output sits at its rail. The cap's gate is charged from the bias, which the injector brings up without overshoot, so nothing in the start-up can lift the current above the cap's own value.
+
+A 0.4 pF MIM capacitor holds the cap's gate to VSS. When the EA output reaches its rail, the driver's source steps by about 1.2 V, and the cap's gate-drain capacitance, large while the cap is in triode, lifted the gate by about 0.18 V, which the stack's half unit took about 1 us to pull back. After a short EN-low pulse under 10 mA that kick doubled the start-up current (failure note Start-up current doubled after a short EN-low pulse). The hold costs about 0.8 us of wake-up at ss_cold, because the gate charges from half a unit at the first enable.
 
 2. Results
 ----------
