@@ -26,7 +26,7 @@ The drawn core holds the bias and the error amplifier. The gate buffer, the pass
 2. Pins
 -------
 
-The macro has the six pins listed below.
+The macro has the pins listed below.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,16 @@ The macro has the six pins listed below.
      - ground and substrate
    * - EN
      - input
-     - VSS or VIN
+     - 1.8 V logic
      - high enables the regulator, low turns the pass device and the bias off
    * - RANGE
      - input
-     - VSS or VIN
+     - 1.8 V logic
      - low selects the low range (0 to 1 mA), high the high range (0 to 10 mA)
+   * - TRIM[3:0]
+     - input
+     - 1.8 V logic
+     - output trim in two's complement, about 0.25 % a step, 0000 nominal
    * - VREF
      - input
      - 1.2 V
@@ -60,8 +64,12 @@ The macro has the six pins listed below.
      - output
      - 1.8 V
      - regulated output, to the pad and the external capacitor
+   * - PG
+     - output
+     - VSS to VOUT
+     - power good, high while VOUT is above its thresholds
 
-EN and RANGE are static pins and the macro holds no logic. A change of RANGE under load is stated in section 4.
+EN, RANGE and TRIM are static pins, read high at 1.2 V and low at 0.5 V at every corner, and the macro holds no logic. A change of RANGE under load is stated in section 4.
 
 3. Operating conditions
 -----------------------
@@ -642,4 +650,4 @@ The planted faults are patches applied to a copy, each a slip a designer could m
    * - Cross-quad's INP diagonal on the FB gate
      - LVS of the core
 
-Offsets are quoted untrimmed. Output trim and a power-good flag are later parts of the specification and are not built. The gate buffer, pass device and divider are not drawn, so their wiring is estimated, and the connection from the core to them is not extracted.
+Offsets are quoted untrimmed. The gate buffer, pass device, divider and power-good comparator are not drawn, so their wiring is estimated, and the connection from the core to them is not extracted.
