@@ -23,14 +23,14 @@ xfall DTAP PGFALL TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32
 * The switches sit on the tails' drains. On their sources, the step as a
 * switch closes would reach NBIAS through the tails' gates and dip it by about
 * 6 mV at every PG edge.
-xtailr FOOTR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xtailf FOOTF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xtailr FOOTR NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xtailf FOOTF NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * keep-alive, a twentieth of the tail in the pair that is switched off
 * An idle common source left to float rises 0.4 V above its working level,
 * and pulling it back down at a PG edge kicks the taps and VREF.
-xkeepr TAILR NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xkeepf TAILF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkeepr TAILR NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkeepf TAILF NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * tail switches, GR on while PG is low and GF while it is high
 xswr TAILR GR FOOTR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,8 +46,20 @@ xmtap DTAP DTAP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd
 * With the tap far below VREF at wake-up, DTAP would otherwise rest at VIN
 * and take 0.35 us to come down once the tap arrives. Equal floors on both
 * sides leave the decision where it was.
-xfloorr DREF NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xfloort DTAP NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfloorr DREF NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xfloort DTAP NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ==============================================================================
+* Bias filter
+* ==============================================================================
+* The block's gates hang on a filtered copy of NBIAS. At a PG edge the switch
+* drivers and tails step by volts, and their gate capacitance kicked the shared
+* NBIAS by 3 mV within a nanosecond, which the bias monitor and every other
+* copy of the unit current saw. The charge now lands on the MIM capacitor, and
+* the 100 kOhm carries no DC current.
+
+xrnb NBIAS NBIASF VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xcnb NBIASF VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ==============================================================================
 * Reference filter
@@ -83,10 +95,10 @@ xpgin PGI PGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 * for about 0.2 us.
 xgrp GR  PGI   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgrn GR  PGI   GRS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgrs GRS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=10  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xgrs GRS NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=10  ad=0.15 as=0.15 pd=1.58 ps=1.58
 xgfp GF  PGB   VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgfn GF  PGB   GFS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgfs GFS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=10  ad=0.15 as=0.15 pd=1.58 ps=1.58
+xgfs GFS NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=10  ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ==============================================================================
 * Output
