@@ -31,11 +31,11 @@ vloadctl loadctl 0 {iload}
 * Overload
 * ==============================================================================
 * A board-side load through 1 Ohm holds the output near a forced level that
-* falls at force_rate from 1.80 V to 1.55 V and rises again. Above the level
+* falls at force_rate from 1.80 V to 1.58 V and rises again. Above the level
 * the load draws nothing, and below it the buffer runs at its current limit,
 * so the output passes both thresholds slowly in every corner.
 
-.param force_rate=1e3 force_t0=40u force_low=1.55 force_high=1.80 force_off=1.95 force_r=1
+.param force_rate=2e3 force_t0=40u force_low=1.58 force_high=1.80 force_off=1.95 force_r=1
 .param force_ramp={(force_high - force_low) / force_rate} force_g={pg_case == 0 ? 1 / force_r : 0}
 .param force_t1={force_t0 + 2u + force_ramp} force_t2={force_t1 + 5u + force_ramp}
 vforce force 0 pwl(0 {force_off} {force_t0} {force_off} {force_t0 + 2u} {force_high}

@@ -54,7 +54,7 @@ The plan's port list has VOUT and ENI added, VOUT for the output stage and ENI f
 3. Results
 ----------
 
-The power_good bench drives an overload through a 1 Ohm board-side load that holds the output near a forced level, which falls at 1 mV/us from 1.80 to 1.55 V and rises again. The buffer then runs at its current limit, so the output passes both thresholds slowly at every corner. Each threshold is the output at PG's first edge in that direction, as a percentage of the output settled before the overload at the same code, in high range at 1 mA. The kick is the largest distance of the VREF pin from its level before each edge, over 1 us either side, and the output's is its largest distance from its own ramp there. The bench also wakes the regulator from EN at 1 mA, and holds EN low with the input steady and with the input ramped from 0 over 100 us.
+The power_good bench drives an overload through a 1 Ohm board-side load that holds the output near a forced level, which falls at 2 mV/us from 1.80 to 1.58 V and rises again. The buffer then runs at its current limit, so the output passes both thresholds slowly at every corner. Each threshold is the output at PG's first edge in that direction, as a percentage of the output settled before the overload at the same code, in high range at 1 mA. The kick is the largest distance of the VREF pin from its level before each edge, over 1 us either side, and the output's is its largest distance from its own ramp there. The bench also wakes the regulator from EN at 1 mA, and holds EN low with the input steady and with the input ramped from 0 over 100 us.
 
 The table gives the block's figures from the schematic, with the thresholds for codes 0000, 0111 and 1000 in that order and the other figures at their worst code. They come from `signoff sim signoff/fusrail.toml power_good --corner tt --schematic -j 2 --samples 0` and the same command with `--corner ss_cold,ff_hot`. The supply current is the rise of the low-range quiescent current at tt, 20.03 uA against 19.24 uA before the block was placed (`signoff sim signoff/fusrail.toml quiescent --corner tt --schematic -j 2`).
 
@@ -132,5 +132,5 @@ The swapped-tap fault of the planted faults was applied to a scratch copy and ru
 --------------------------
 
 * The output settles about 0.4 % above its trimmed value at 1 mA, because of the EA's gain error, and code 0111 lowers both thresholds by another 0.17 %. The least margin is therefore at ff_hot and code 0111, 0.42 % on both thresholds, and 0.19 % in the worst mismatch sample at tt.
-* The thresholds are taken on a ramp of 1 mV/us. A faster overload makes PG later in both directions, which widens the hysteresis.
+* The thresholds are taken on a ramp of 2 mV/us, which is 0.6 mV of output in PG's delay of about 0.3 us. A faster overload makes PG later in both directions, which widens the hysteresis.
 * The block is schematic only, with estimated wire loads in the top level. No crossing corner, no stability or PSRR run and no run on the extracted core was made with it in place. At tt on the schematic, the quiescent, wake, regulate, bias_start and standby rows still hold (bias_start 0.62 us, disabled current 0.0015 uA at 85 C). The bias_start row reads 0.60 us at ss_cold and 1.45 us at ff_hot, against 1.38 us at ff_hot before the block was placed, because the block's gates load NBIAS (`signoff sim signoff/fusrail.toml bias_start --corner ff_hot --schematic -j 2`, schematic).
