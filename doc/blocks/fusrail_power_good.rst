@@ -133,4 +133,4 @@ The swapped-tap fault of the planted faults was applied to a scratch copy and ru
 
 * The output settles about 0.4 % above its trimmed value at 1 mA, because of the EA's gain error, and code 0111 lowers both thresholds by another 0.17 %. The least margin is therefore at ff_hot and code 0111, 0.42 % on both thresholds, and 0.19 % in the worst mismatch sample at tt.
 * The thresholds are taken on a ramp of 2 mV/us, which is 0.6 mV of output in PG's delay of about 0.3 us. A faster overload makes PG later in both directions, which widens the hysteresis.
-* The block is schematic only, with estimated wire loads in the top level. No crossing corner, no stability or PSRR run and no run on the extracted core was made with it in place. At tt on the schematic, the quiescent, wake, regulate, bias_start and standby rows still hold (bias_start 0.62 us, disabled current 0.0015 uA at 85 C). The bias_start row reads 0.60 us at ss_cold and 1.45 us at ff_hot, against 1.38 us at ff_hot before the block was placed, because the block's gates load NBIAS (`signoff sim signoff/fusrail.toml bias_start --corner ff_hot --schematic -j 2`, schematic).
+* The block is schematic only, with estimated wire loads in the top level. The figures above were taken on the schematic core before the bias filter and the divider's present set point. In `signoff run signoff/fusrail.toml`, on the extracted core with both in place and the overload at 2 mV/us, the thresholds are 96.47 to 96.98 % rising and 94.39 to 94.94 % falling over the three codes and corners, the hysteresis is at least 1.93 %, the VREF kick at most 0.40 mV, and PG rises at most 0.37 us after the output is within 1 % (ss_cold). With 20 mismatch samples at tt the thresholds span 96.17 to 97.33 % and 94.28 to 95.02 %. The power-good bench also runs at the seven crossings without mismatch and meets every row there (doc/crossings.rst). The bias_start row reads 1.36 us at worst (ff_hot).
