@@ -52,14 +52,14 @@ xfloort DTAP NBIASF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0
 * ==============================================================================
 * Bias filter
 * ==============================================================================
-* The block's gates hang on a filtered copy of NBIAS. At a PG edge the switch
+* The block's gates hang on NBIASF, behind 100 kOhm. At a PG edge the switch
 * drivers and tails step by volts, and their gate capacitance kicked the shared
 * NBIAS by 3 mV within a nanosecond, which the bias monitor and every other
-* copy of the unit current saw. The charge now lands on the MIM capacitor, and
-* the 100 kOhm carries no DC current.
+* copy of the unit current saw. The resistor carries no DC current. A MIM
+* capacitor on NBIASF was tried and left out, because the bias must charge it
+* at start-up, which cost 0.3 us at ss, 85 C and 2.2 V.
 
 xrnb NBIAS NBIASF VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcnb NBIASF VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ==============================================================================
 * Reference filter

@@ -98,58 +98,58 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 1.7915 (extracted)
    * - Enable to within 1 % of final, high range, 1 mA
      - at most 20 us
-     - 8.0485 (extracted)
-     - 8.4086 (extracted)
-     - 7.0461 (extracted)
-     - 7.2937 (extracted)
-     - 7.698 (extracted)
-     - 8.575 (extracted)
-     - 6.4952 (extracted)
+     - 8.1558 (extracted)
+     - 8.4759 (extracted)
+     - 7.025 (extracted)
+     - 7.3662 (extracted)
+     - 7.6078 (extracted)
+     - 8.6536 (extracted)
+     - 6.5576 (extracted)
    * - Loop phase margin, low range, 0 to 1 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 73.208 (extracted)
-     - 70.28 (extracted)
-     - 63.295 (extracted)
-     - 72.768 (extracted)
-     - 65.867 (extracted)
-     - 67.708 (extracted)
-     - 70.723 (extracted)
+     - 73.212 (extracted)
+     - 70.285 (extracted)
+     - 63.305 (extracted)
+     - 72.772 (extracted)
+     - 65.872 (extracted)
+     - 67.717 (extracted)
+     - 70.727 (extracted)
    * - Loop phase margin, high range, 0 to 10 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 67.534 (extracted)
-     - 66.976 (extracted)
-     - 64.127 (extracted)
-     - 67.134 (extracted)
-     - 64.192 (extracted)
-     - 66.348 (extracted)
-     - 65.272 (extracted)
+     - 67.509 (extracted)
+     - 66.945 (extracted)
+     - 64.122 (extracted)
+     - 67.112 (extracted)
+     - 64.178 (extracted)
+     - 66.326 (extracted)
+     - 65.249 (extracted)
    * - Undershoot for a 0.1 to 10 mA load step in 1 us, high range, 2.5 V input
      - at most 100 mV
-     - 11.622 (extracted)
-     - 10.948 (extracted)
-     - 8.5323 (extracted)
-     - 8.6788 (extracted)
-     - 11.761 (extracted)
-     - 10.543 (extracted)
+     - 11.623 (extracted)
+     - 10.947 (extracted)
+     - 8.5332 (extracted)
+     - 8.68 (extracted)
+     - 11.76 (extracted)
+     - 10.545 (extracted)
      - 8.8382 (extracted)
    * - PSRR at 100 kHz, high range, 10 mA, 2.5 V input
      - at least 25 dB
-     - 45.512 (extracted)
-     - 45.286 (extracted)
-     - 46.051 (extracted)
-     - 47.116 (extracted)
-     - 44.534 (extracted)
-     - 45.3 (extracted)
-     - 46.983 (extracted)
+     - 45.442 (extracted)
+     - 45.215 (extracted)
+     - 45.963 (extracted)
+     - 47.06 (extracted)
+     - 44.427 (extracted)
+     - 45.172 (extracted)
+     - 46.932 (extracted)
    * - Bias current at 90 % of final after enable or input is up
      - at most 2 us
-     - 1.9703 (extracted)
-     - 1.6602 (extracted)
-     - 0.38312 (extracted)
-     - 0.84155 (extracted)
-     - 0.834 (extracted)
-     - 0.61423 (extracted)
-     - 0.67028 (extracted)
+     - 2.2484 (extracted), **missed**
+     - 1.8922 (extracted)
+     - 0.35854 (extracted)
+     - 0.90668 (extracted)
+     - 0.71428 (extracted)
+     - 0.60647 (extracted)
+     - 0.71422 (extracted)
    * - PSRR at DC, high range, 10 mA, 2.5 V input
      - at least 60 dB
      - 47.372 (extracted), **missed**, stretch row
@@ -161,49 +161,49 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 49.235 (extracted), **missed**, stretch row
    * - Loop gain margin to 1 GHz, high range, 10 mA, ESR 20 mOhm
      - at least 10 dB
-     - 26.259 (extracted)
-     - 26.507 (extracted)
-     - 22.573 (extracted)
-     - 23.236 (extracted)
-     - 25.14 (extracted)
-     - 24.609 (extracted)
-     - 22.645 (extracted)
+     - 26.266 (extracted)
+     - 26.514 (extracted)
+     - 22.58 (extracted)
+     - 23.248 (extracted)
+     - 25.145 (extracted)
+     - 24.615 (extracted)
+     - 22.654 (extracted)
    * - Enable to the last entry within 1 % of final, no load, both ranges
      - at most 20 us
-     - 8.1808 (extracted)
-     - 8.5186 (extracted)
-     - 7.319 (extracted)
-     - 7.4195 (extracted)
-     - 7.8234 (extracted)
-     - 8.7412 (extracted)
-     - 6.6919 (extracted)
+     - 8.3009 (extracted)
+     - 8.6292 (extracted)
+     - 7.2443 (extracted)
+     - 7.4809 (extracted)
+     - 7.76 (extracted)
+     - 8.8434 (extracted)
+     - 6.7705 (extracted)
    * - Output peak after EN is low for 0.2 or 2 us, high range, 10 mA
      - at most 1.827 V
-     - 1.8008 (extracted)
-     - 1.8005 (extracted)
-     - 1.8137 (extracted)
-     - 1.7978 (extracted)
-     - 1.8023 (extracted)
-     - 1.7982 (extracted)
-     - 1.8009 (extracted)
+     - 1.8007 (extracted)
+     - 1.8004 (extracted)
+     - 1.8138 (extracted)
+     - 1.7976 (extracted)
+     - 1.8029 (extracted)
+     - 1.798 (extracted)
+     - 1.8006 (extracted)
    * - Peak input current after EN is low for 0.2 or 2 us, high range, 10 mA
      - at most 70 mA
-     - 36.428 (extracted)
-     - 35.704 (extracted)
-     - 60.517 (extracted)
-     - 43.634 (extracted)
-     - 47.536 (extracted)
-     - 43.18 (extracted)
-     - 52.569 (extracted)
+     - 35.253 (extracted)
+     - 34.343 (extracted)
+     - 59.665 (extracted)
+     - 42.865 (extracted)
+     - 46.932 (extracted)
+     - 41.539 (extracted)
+     - 51.004 (extracted)
    * - Peak input current during wake-up, 1 mA, both ranges
      - at most 60 mA
-     - 41.016 (extracted)
-     - 37.436 (extracted)
-     - 39.982 (extracted)
-     - 44.014 (extracted)
-     - 38.036 (extracted)
-     - 33.458 (extracted)
-     - 45.412 (extracted)
+     - 40.782 (extracted)
+     - 37.237 (extracted)
+     - 39.333 (extracted)
+     - 43.244 (extracted)
+     - 37.828 (extracted)
+     - 33.254 (extracted)
+     - 45.101 (extracted)
    * - Falls of the input current below 1 mA after passing 5 mA, before VOUT is within 1 %, EN ramped to 1.8 V over 1 ms, 1 mA
      - at most 0 
      - 0 (extracted)
@@ -224,56 +224,56 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 0 (extracted)
    * - Enable to within 1 % of final, EN and RANGE at 1.2 V, high range, 1 mA
      - at most 20 us
-     - 8.0615 (extracted)
-     - 8.4187 (extracted)
-     - 7.056 (extracted)
-     - 7.3084 (extracted)
-     - 7.7128 (extracted)
-     - 8.5902 (extracted)
-     - 6.5095 (extracted)
+     - 8.1689 (extracted)
+     - 8.486 (extracted)
+     - 7.0421 (extracted)
+     - 7.3809 (extracted)
+     - 7.6228 (extracted)
+     - 8.6687 (extracted)
+     - 6.5719 (extracted)
    * - Input current with EN at 0.5 V, RANGE and TRIM at 1.2 V and at 0.5 V
      - at most 1 uA
      - 0.0045499 (extracted)
      - 0.016563 (extracted)
-     - 0.0011033 (extracted)
-     - 0.00039176 (extracted)
+     - 0.0011034 (extracted)
+     - 0.00039178 (extracted)
      - 0.018134 (extracted)
      - 0.0013644 (extracted)
-     - 0.0013644 (extracted)
+     - 0.0013643 (extracted)
    * - Quiescent current, no load, low range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
      - at most 25 uA
-     - 23.699 (extracted)
-     - 22.969 (extracted)
-     - 19.264 (extracted)
+     - 23.7 (extracted)
+     - 22.954 (extracted)
+     - 19.265 (extracted)
      - 24.918 (extracted)
-     - 19.852 (extracted)
-     - 18.489 (extracted)
+     - 19.893 (extracted)
+     - 18.493 (extracted)
      - 25.793 (extracted), **missed**
    * - Quiescent current, no load, high range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
      - at most 120 uA
      - 103.22 (extracted)
-     - 101.9 (extracted)
-     - 78.409 (extracted)
-     - 98.465 (extracted)
-     - 88.416 (extracted)
-     - 76.099 (extracted)
+     - 101.92 (extracted)
+     - 78.615 (extracted)
+     - 98.422 (extracted)
+     - 88.36 (extracted)
+     - 76.414 (extracted)
      - 104.22 (extracted)
    * - Output step between trim codes adjacent in value, 2.2 V, 10 mA
      - at least 0.15, at most 0.35 %
-     - 0.22324 (extracted)
-     - 0.21964 (extracted)
-     - 0.2201 (extracted)
+     - 0.22327 (extracted)
+     - 0.21959 (extracted)
+     - 0.22036 (extracted)
      - 0.27779 (extracted)
-     - 0.21914 (extracted)
-     - 0.22199 (extracted)
-     - 0.22222 (extracted)
+     - 0.21918 (extracted)
+     - 0.22214 (extracted)
+     - 0.22212 (extracted)
    * - Output at code 0111 above code 0000, 2.2 V, 10 mA
      - at least 1.5 %
-     - 1.8443 (extracted)
+     - 1.8442 (extracted)
      - 1.8048 (extracted)
      - 1.8151 (extracted)
-     - 1.8561 (extracted)
-     - 1.8048 (extracted)
+     - 1.856 (extracted)
+     - 1.8047 (extracted)
      - 1.8321 (extracted)
      - 1.8328 (extracted)
    * - Output at code 1000 below code 0000, 2.2 V, 10 mA
@@ -282,36 +282,36 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 1.8469 (extracted)
      - 1.8568 (extracted)
      - 1.8938 (extracted)
-     - 1.8478 (extracted)
-     - 1.8727 (extracted)
-     - 1.8725 (extracted)
+     - 1.8479 (extracted)
+     - 1.8728 (extracted)
+     - 1.8726 (extracted)
    * - Output at PG's rising edge, codes 0000, 0111 and 1000
      - at least 96, at most 98 %
-     - 96.388 (extracted)
-     - 96.481 (extracted)
-     - 96.608 (extracted)
-     - 96.512 (extracted)
-     - 96.502 (extracted)
-     - 96.559 (extracted)
-     - 96.493 (extracted)
+     - 96.446 (extracted)
+     - 96.536 (extracted)
+     - 96.672 (extracted)
+     - 96.568 (extracted)
+     - 96.569 (extracted)
+     - 96.629 (extracted)
+     - 96.549 (extracted)
    * - Output at PG's falling edge, codes 0000, 0111 and 1000
      - at least 94, at most 96 %
-     - 94.349 (extracted)
-     - 94.496 (extracted)
-     - 94.583 (extracted)
-     - 94.459 (extracted)
-     - 94.478 (extracted)
-     - 94.504 (extracted)
-     - 94.475 (extracted)
+     - 94.292 (extracted)
+     - 94.44 (extracted)
+     - 94.514 (extracted)
+     - 94.4 (extracted)
+     - 94.402 (extracted)
+     - 94.43 (extracted)
+     - 94.413 (extracted)
    * - PG's rising threshold less its falling threshold
      - at least 1 %
-     - 1.8616 (extracted)
-     - 1.8097 (extracted)
-     - 1.8602 (extracted)
-     - 1.8751 (extracted)
-     - 1.8619 (extracted)
-     - 1.8826 (extracted)
-     - 1.8374 (extracted)
+     - 1.9871 (extracted)
+     - 1.9287 (extracted)
+     - 1.9958 (extracted)
+     - 1.9908 (extracted)
+     - 2.0114 (extracted)
+     - 2.0214 (extracted)
+     - 1.9549 (extracted)
    * - PG edges through the overload and its release, one each way
      - at least 2, at most 2 
      - 2 (extracted)
@@ -323,40 +323,40 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 2 (extracted)
    * - Step at the VREF pin at a PG edge, driven through 10 kOhm
      - at most 1.3 mV
-     - 0.71647 (extracted)
-     - 0.80324 (extracted)
-     - 0.78162 (extracted)
-     - 0.73924 (extracted)
-     - 0.45947 (extracted)
-     - 0.67355 (extracted)
-     - 0.82615 (extracted)
+     - 0.32694 (extracted)
+     - 0.32611 (extracted)
+     - 0.25653 (extracted)
+     - 0.34306 (extracted)
+     - 0.25336 (extracted)
+     - 0.25743 (extracted)
+     - 0.37308 (extracted)
    * - PG's rise after the output is within 1 % of final at wake-up, 1 mA
      - at most 1 us
-     - 0.29558 (extracted)
-     - 0.24607 (extracted)
      - 0.29505 (extracted)
-     - 0.31435 (extracted)
-     - 0.32307 (extracted)
-     - 0.3123 (extracted)
-     - 0.27674 (extracted)
+     - 0.2492 (extracted)
+     - 0.29506 (extracted)
+     - 0.31631 (extracted)
+     - 0.32329 (extracted)
+     - 0.31237 (extracted)
+     - 0.27724 (extracted)
    * - PG before the output first passes 96 % of final at wake-up, 1 mA
      - at most 0.1 V
-     - 0.0009178 (extracted)
-     - 0.00093999 (extracted)
+     - 0.00091778 (extracted)
+     - 0.00093995 (extracted)
      - 0.0013331 (extracted)
-     - 0.00087979 (extracted)
+     - 0.00087978 (extracted)
      - 0.0013635 (extracted)
      - 0.0010715 (extracted)
      - 0.0010714 (extracted)
    * - PG with EN low, input steady or ramped from 0
      - at most 0.1 V
-     - 0.00045795 (extracted)
-     - 0.00030875 (extracted)
-     - 0.0005849 (extracted)
-     - 0.00073047 (extracted)
-     - 0.00033626 (extracted)
-     - 0.00051941 (extracted)
-     - 0.00052153 (extracted)
+     - 0.00045848 (extracted)
+     - 0.00030882 (extracted)
+     - 0.00061999 (extracted)
+     - 0.00073313 (extracted)
+     - 0.00033641 (extracted)
+     - 0.00054289 (extracted)
+     - 0.00054114 (extracted)
 
 2. RANGE changes under load
 ---------------------------
@@ -374,9 +374,9 @@ RANGE was flipped at 1 mA after the output had settled, in each direction, with 
      - Settling (us)
    * - tt
      - low to high
-     - 22.6
+     - 23.7
      - 9.4
-     - 1.42
+     - 1.53
    * - tt
      - high to low
      - 12.1
@@ -384,21 +384,21 @@ RANGE was flipped at 1 mA after the output had settled, in each direction, with 
      - 2.22
    * - ss_cold
      - low to high
-     - 21.8
+     - 22.7
      - 10.7
-     - 1.24
+     - 1.33
    * - ss_cold
      - high to low
      - 13.2
      - -10.7
-     - 2.43
+     - 2.42
    * - ff_hot
      - low to high
-     - 25.6
+     - 26.9
      - 8.8
-     - 1.79
+     - 1.92
    * - ff_hot
      - high to low
      - 11.1
      - -8.8
-     - 2.09
+     - 2.08

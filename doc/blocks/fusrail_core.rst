@@ -4,7 +4,7 @@ fusrail_core
 1. Layout
 ---------
 
-The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 146 um by 201 um, 29379 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell.
+The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 146 um by 201 um, 29379 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell. It grew from 25142 um² when the low-range fold sources and the EA's NMOS mirror were drawn at four times their area for the low range's accuracy, and it stands open in signoff/pending against the 25.6k um² aimed for.
 
 Devices stand in rows, and each row faces a routing channel of metal3 tracks, which every pin reaches on metal2. Nets that leave a channel run on metal4 trunks. The ports' trunks stand at the west edge, which faces the gate buffer and the divider, so EAOUT, NBIAS, ENI, ENB and the SHORT lines leave the core there. PBIAS, FOLDA and FOLDB run on west trunks too, and the other nets that span channels have trunks of their own over the rows, beside their devices. From the bottom, the rows hold the EN stage's hold pull-up, the input stages' NMOS with the injector's NMOS and the bias's off switches, the input stages' PMOS with the injector's pull-up, the bias's PMOS mirror, the beta multiplier, the cross-quad with the tail and the source resistor, the fold sources, the PMOS cascodes, the NMOS cascodes with the clamps and the mirror, and the gain string with its replicas.
 

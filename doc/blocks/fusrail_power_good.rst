@@ -14,7 +14,7 @@ PG's output stage is a PMOS from VOUT (source and well on VOUT, W = 1 um, L = 1 
 
 The comparator's VREF input goes through 200 kOhm of res_high_po to a 2 pF MIM capacitor. The charge that a pair's gates take at a PG edge is drawn from that capacitor and returned to the pin over about 0.4 us, so the reference that the EA sees, which is driven through 10 kOhm, barely moves.
 
-The block's gates on the unit current hang on NBIASF, a copy of NBIAS filtered inside the block by 100 kOhm and 0.5 pF, so that the steps of its switches and tails at a PG edge do not kick the shared NBIAS (failure note Power-good edge kicks the bias monitor).
+The block's gates on the unit current hang on NBIASF, a copy of NBIAS behind 100 kOhm inside the block, so that the steps of its switches and tails at a PG edge do not kick the shared NBIAS (failure note Power-good edge kicks the bias monitor).
 
 With EN low, ENB pulls DEC and PG to VSS and ENI pulls DTAP to VIN. NBIAS is then at VSS, so the block draws no current. After EN rises, DEC stays low until the bias is up and the tap side's current exceeds the reference side's, so PG neither floats nor glitches high while the bias starts, and PG stays low with VOUT at 0 V.
 

@@ -14,4 +14,4 @@ The run's waveforms, with NBIAS and PG saved in a copy of the deck, show NBIAS s
 3. Fix
 ------
 
-The comparator's gates hang on NBIASF, a copy of NBIAS filtered by 100 kOhm of res_high_po and a 0.5 pF MIM capacitor inside the block. No DC current flows in the resistor. bias_start now reads 0 us in that case and 1.36 us at worst over tt, ss_cold and ff_hot, and the worst VREF kick at a PG edge falls from 0.71 to 0.40 mV (`signoff sim signoff/fusrail.toml bias_start power_good --corner tt,ff_hot,ss_cold --samples 0`, extracted core).
+The comparator's gates hang on NBIASF, a copy of NBIAS behind 100 kOhm of res_high_po inside the block, which carries no DC current. bias_start then reads 0 us in that case and 1.20 us at worst over tt, ss_cold and ff_hot, and 1.98 us at ss, 85 C and 2.2 V, as before the comparator's filter (`signoff sim benches/crossings.toml bias_start --corner ss_hot,ff_hot_low,ss_cold,ff_hot,tt --samples 0`, extracted core). A 0.5 pF MIM capacitor on NBIASF was tried first. It met the row on the CI corners, but the bias must charge it at start-up, and bias_start at ss, 85 C and 2.2 V rose to 2.25 us in the crossing record. A 0.1 pF capacitor behind 200 kOhm still gave 2.04 us there.
