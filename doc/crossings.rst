@@ -98,58 +98,58 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 1.7915 (extracted)
    * - Enable to within 1 % of final, high range, 1 mA
      - at most 20 us
-     - 8.1558 (extracted)
-     - 8.4759 (extracted)
-     - 7.025 (extracted)
-     - 7.3662 (extracted)
-     - 7.6078 (extracted)
-     - 8.6536 (extracted)
-     - 6.5576 (extracted)
+     - 8.0509 (extracted)
+     - 8.4095 (extracted)
+     - 7.0601 (extracted)
+     - 7.2987 (extracted)
+     - 7.6358 (extracted)
+     - 8.5816 (extracted)
+     - 6.498 (extracted)
    * - Loop phase margin, low range, 0 to 1 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 73.212 (extracted)
-     - 70.285 (extracted)
-     - 63.305 (extracted)
-     - 72.772 (extracted)
-     - 65.872 (extracted)
-     - 67.717 (extracted)
-     - 70.727 (extracted)
+     - 73.208 (extracted)
+     - 70.28 (extracted)
+     - 63.294 (extracted)
+     - 72.767 (extracted)
+     - 65.866 (extracted)
+     - 67.707 (extracted)
+     - 70.722 (extracted)
    * - Loop phase margin, high range, 0 to 10 mA, ESR 20 to 100 mOhm
      - at least 45 deg
-     - 67.509 (extracted)
-     - 66.945 (extracted)
-     - 64.122 (extracted)
-     - 67.112 (extracted)
-     - 64.178 (extracted)
-     - 66.326 (extracted)
-     - 65.249 (extracted)
+     - 67.527 (extracted)
+     - 66.967 (extracted)
+     - 64.12 (extracted)
+     - 67.124 (extracted)
+     - 64.186 (extracted)
+     - 66.34 (extracted)
+     - 65.263 (extracted)
    * - Undershoot for a 0.1 to 10 mA load step in 1 us, high range, 2.5 V input
      - at most 100 mV
-     - 11.623 (extracted)
-     - 10.947 (extracted)
-     - 8.5332 (extracted)
-     - 8.68 (extracted)
-     - 11.76 (extracted)
-     - 10.545 (extracted)
+     - 11.625 (extracted)
+     - 10.945 (extracted)
+     - 8.533 (extracted)
+     - 8.6789 (extracted)
+     - 11.763 (extracted)
+     - 10.541 (extracted)
      - 8.8382 (extracted)
    * - PSRR at 100 kHz, high range, 10 mA, 2.5 V input
      - at least 25 dB
-     - 45.442 (extracted)
-     - 45.215 (extracted)
-     - 45.963 (extracted)
-     - 47.06 (extracted)
-     - 44.427 (extracted)
-     - 45.172 (extracted)
-     - 46.932 (extracted)
+     - 45.511 (extracted)
+     - 45.286 (extracted)
+     - 46.051 (extracted)
+     - 47.116 (extracted)
+     - 44.534 (extracted)
+     - 45.3 (extracted)
+     - 46.983 (extracted)
    * - Bias current at 90 % of final after enable or input is up
      - at most 2 us
-     - 2.2484 (extracted), **missed**
-     - 1.8922 (extracted)
-     - 0.35854 (extracted)
-     - 0.90668 (extracted)
-     - 0.71428 (extracted)
-     - 0.60647 (extracted)
-     - 0.71422 (extracted)
+     - 1.9797 (extracted)
+     - 1.671 (extracted)
+     - 0.37084 (extracted)
+     - 0.84222 (extracted)
+     - 0.74599 (extracted)
+     - 0.60857 (extracted)
+     - 0.66868 (extracted)
    * - PSRR at DC, high range, 10 mA, 2.5 V input
      - at least 60 dB
      - 47.372 (extracted), **missed**, stretch row
@@ -170,40 +170,40 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 22.654 (extracted)
    * - Enable to the last entry within 1 % of final, no load, both ranges
      - at most 20 us
-     - 8.3009 (extracted)
-     - 8.6292 (extracted)
-     - 7.2443 (extracted)
-     - 7.4809 (extracted)
-     - 7.76 (extracted)
-     - 8.8434 (extracted)
-     - 6.7705 (extracted)
+     - 8.1836 (extracted)
+     - 8.5248 (extracted)
+     - 7.3249 (extracted)
+     - 7.4264 (extracted)
+     - 7.7761 (extracted)
+     - 8.7543 (extracted)
+     - 6.6971 (extracted)
    * - Output peak after EN is low for 0.2 or 2 us, high range, 10 mA
      - at most 1.827 V
-     - 1.8007 (extracted)
-     - 1.8004 (extracted)
+     - 1.801 (extracted)
+     - 1.8005 (extracted)
      - 1.8138 (extracted)
-     - 1.7976 (extracted)
-     - 1.8029 (extracted)
      - 1.798 (extracted)
-     - 1.8006 (extracted)
+     - 1.8026 (extracted)
+     - 1.7983 (extracted)
+     - 1.8009 (extracted)
    * - Peak input current after EN is low for 0.2 or 2 us, high range, 10 mA
      - at most 70 mA
-     - 35.253 (extracted)
-     - 34.343 (extracted)
-     - 59.665 (extracted)
-     - 42.865 (extracted)
-     - 46.932 (extracted)
-     - 41.539 (extracted)
-     - 51.004 (extracted)
+     - 36.387 (extracted)
+     - 35.636 (extracted)
+     - 59.572 (extracted)
+     - 43.595 (extracted)
+     - 47.694 (extracted)
+     - 42.967 (extracted)
+     - 52.423 (extracted)
    * - Peak input current during wake-up, 1 mA, both ranges
      - at most 60 mA
-     - 40.782 (extracted)
-     - 37.237 (extracted)
-     - 39.333 (extracted)
-     - 43.244 (extracted)
-     - 37.828 (extracted)
-     - 33.254 (extracted)
-     - 45.101 (extracted)
+     - 41.011 (extracted)
+     - 37.426 (extracted)
+     - 39.814 (extracted)
+     - 44.017 (extracted)
+     - 37.985 (extracted)
+     - 33.45 (extracted)
+     - 45.395 (extracted)
    * - Falls of the input current below 1 mA after passing 5 mA, before VOUT is within 1 %, EN ramped to 1.8 V over 1 ms, 1 mA
      - at most 0 
      - 0 (extracted)
@@ -224,13 +224,13 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 0 (extracted)
    * - Enable to within 1 % of final, EN and RANGE at 1.2 V, high range, 1 mA
      - at most 20 us
-     - 8.1689 (extracted)
-     - 8.486 (extracted)
-     - 7.0421 (extracted)
-     - 7.3809 (extracted)
-     - 7.6228 (extracted)
-     - 8.6687 (extracted)
-     - 6.5719 (extracted)
+     - 8.0639 (extracted)
+     - 8.4196 (extracted)
+     - 7.0719 (extracted)
+     - 7.3134 (extracted)
+     - 7.6505 (extracted)
+     - 8.5966 (extracted)
+     - 6.5123 (extracted)
    * - Input current with EN at 0.5 V, RANGE and TRIM at 1.2 V and at 0.5 V
      - at most 1 uA
      - 0.0045499 (extracted)
@@ -242,76 +242,76 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 0.0013643 (extracted)
    * - Quiescent current, no load, low range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
      - at most 25 uA
-     - 23.7 (extracted)
-     - 22.954 (extracted)
-     - 19.265 (extracted)
+     - 23.699 (extracted)
+     - 22.959 (extracted)
+     - 19.257 (extracted)
      - 24.918 (extracted)
-     - 19.893 (extracted)
-     - 18.493 (extracted)
+     - 19.881 (extracted)
+     - 18.484 (extracted)
      - 25.793 (extracted), **missed**
    * - Quiescent current, no load, high range, pins at 1.2 V and 0.5 V, 2.5 and 3.0 V input
      - at most 120 uA
      - 103.22 (extracted)
-     - 101.92 (extracted)
-     - 78.615 (extracted)
-     - 98.422 (extracted)
-     - 88.36 (extracted)
-     - 76.414 (extracted)
+     - 101.89 (extracted)
+     - 78.363 (extracted)
+     - 98.426 (extracted)
+     - 88.331 (extracted)
+     - 76.106 (extracted)
      - 104.22 (extracted)
    * - Output step between trim codes adjacent in value, 2.2 V, 10 mA
      - at least 0.15, at most 0.35 %
-     - 0.22327 (extracted)
-     - 0.21959 (extracted)
-     - 0.22036 (extracted)
+     - 0.22324 (extracted)
+     - 0.21888 (extracted)
+     - 0.22016 (extracted)
      - 0.27779 (extracted)
-     - 0.21918 (extracted)
-     - 0.22214 (extracted)
-     - 0.22212 (extracted)
+     - 0.21919 (extracted)
+     - 0.22148 (extracted)
+     - 0.22219 (extracted)
    * - Output at code 0111 above code 0000, 2.2 V, 10 mA
      - at least 1.5 %
-     - 1.8442 (extracted)
+     - 1.8443 (extracted)
      - 1.8048 (extracted)
-     - 1.8151 (extracted)
-     - 1.856 (extracted)
-     - 1.8047 (extracted)
+     - 1.8152 (extracted)
+     - 1.8561 (extracted)
+     - 1.8048 (extracted)
      - 1.8321 (extracted)
      - 1.8328 (extracted)
    * - Output at code 1000 below code 0000, 2.2 V, 10 mA
      - at least 1.8 %
      - 1.8828 (extracted)
      - 1.8469 (extracted)
-     - 1.8568 (extracted)
+     - 1.8567 (extracted)
      - 1.8938 (extracted)
-     - 1.8479 (extracted)
-     - 1.8728 (extracted)
-     - 1.8726 (extracted)
+     - 1.8478 (extracted)
+     - 1.8727 (extracted)
+     - 1.8725 (extracted)
    * - Output at PG's rising edge, codes 0000, 0111 and 1000
      - at least 96, at most 98 %
-     - 96.446 (extracted)
-     - 96.536 (extracted)
+     - 96.448 (extracted)
+     - 96.535 (extracted)
      - 96.672 (extracted)
-     - 96.568 (extracted)
      - 96.569 (extracted)
-     - 96.629 (extracted)
-     - 96.549 (extracted)
+     - 96.57 (extracted)
+     - 96.63 (extracted)
+     - 96.55 (extracted)
    * - Output at PG's falling edge, codes 0000, 0111 and 1000
      - at least 94, at most 96 %
-     - 94.292 (extracted)
-     - 94.44 (extracted)
-     - 94.514 (extracted)
+     - 94.286 (extracted)
+     - 94.437 (extracted)
+     - 94.515 (extracted)
      - 94.4 (extracted)
-     - 94.402 (extracted)
+     - 94.403 (extracted)
      - 94.43 (extracted)
-     - 94.413 (extracted)
+     - 94.414 (extracted)
    * - PG's rising threshold less its falling threshold
      - at least 1 %
-     - 1.9871 (extracted)
-     - 1.9287 (extracted)
-     - 1.9958 (extracted)
-     - 1.9908 (extracted)
-     - 2.0114 (extracted)
-     - 2.0214 (extracted)
-     - 1.9549 (extracted)
+     - 1.99 (extracted)
+     - 1.9259 (extracted)
+     - 1.9962 (extracted)
+     - 1.9925 (extracted)
+     - 2.0164 (extracted)
+     - 2.0212 (extracted)
+     - 1.9568 (extracted)
    * - PG edges through the overload and its release, one each way
      - at least 2, at most 2 
      - 2 (extracted)
@@ -323,22 +323,22 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 2 (extracted)
    * - Step at the VREF pin at a PG edge, driven through 10 kOhm
      - at most 1.3 mV
-     - 0.32694 (extracted)
-     - 0.32611 (extracted)
-     - 0.25653 (extracted)
-     - 0.34306 (extracted)
-     - 0.25336 (extracted)
-     - 0.25743 (extracted)
-     - 0.37308 (extracted)
+     - 0.53763 (extracted)
+     - 0.4855 (extracted)
+     - 0.37231 (extracted)
+     - 0.39719 (extracted)
+     - 0.36745 (extracted)
+     - 0.41223 (extracted)
+     - 0.52048 (extracted)
    * - PG's rise after the output is within 1 % of final at wake-up, 1 mA
      - at most 1 us
-     - 0.29505 (extracted)
-     - 0.2492 (extracted)
-     - 0.29506 (extracted)
-     - 0.31631 (extracted)
-     - 0.32329 (extracted)
-     - 0.31237 (extracted)
-     - 0.27724 (extracted)
+     - 0.29489 (extracted)
+     - 0.24857 (extracted)
+     - 0.29457 (extracted)
+     - 0.31484 (extracted)
+     - 0.32331 (extracted)
+     - 0.31214 (extracted)
+     - 0.27696 (extracted)
    * - PG before the output first passes 96 % of final at wake-up, 1 mA
      - at most 0.1 V
      - 0.00091778 (extracted)
@@ -350,13 +350,13 @@ The table gives the row, its limit and the worst figure at each crossing.
      - 0.0010714 (extracted)
    * - PG with EN low, input steady or ramped from 0
      - at most 0.1 V
-     - 0.00045848 (extracted)
-     - 0.00030882 (extracted)
-     - 0.00061999 (extracted)
-     - 0.00073313 (extracted)
-     - 0.00033641 (extracted)
-     - 0.00054289 (extracted)
-     - 0.00054114 (extracted)
+     - 0.00045795 (extracted)
+     - 0.00030875 (extracted)
+     - 0.00058519 (extracted)
+     - 0.00073057 (extracted)
+     - 0.00033626 (extracted)
+     - 0.00051964 (extracted)
+     - 0.00052169 (extracted)
 
 2. RANGE changes under load
 ---------------------------
@@ -374,9 +374,9 @@ RANGE was flipped at 1 mA after the output had settled, in each direction, with 
      - Settling (us)
    * - tt
      - low to high
-     - 23.7
+     - 22.6
      - 9.4
-     - 1.53
+     - 1.42
    * - tt
      - high to low
      - 12.1
@@ -384,21 +384,21 @@ RANGE was flipped at 1 mA after the output had settled, in each direction, with 
      - 2.22
    * - ss_cold
      - low to high
-     - 22.7
+     - 21.8
      - 10.7
-     - 1.33
+     - 1.24
    * - ss_cold
      - high to low
      - 13.2
      - -10.7
-     - 2.42
+     - 2.43
    * - ff_hot
      - low to high
-     - 26.9
+     - 25.8
      - 8.8
-     - 1.92
+     - 1.81
    * - ff_hot
      - high to low
      - 11.1
      - -8.8
-     - 2.08
+     - 2.09
