@@ -165,7 +165,7 @@ The drawn core, its extracted netlist, the model and the datasheet were reviewed
      - At ff_hot and 3.0 V input, EN at 1.8 V left VOUT at 0 V, because EN gated PMOS off switches in the bias and the buffer's GATE pull-up directly, and at 1.8 V they still had 1.2 V of gate drive.
      - serious
      - Every pin passes through its own stage in fusrail_inputs, an NMOS gated by the pin into a weak pull-up and a VIN-level inverter, and only the VIN-level lines ENI, ENB, RANGEI and SHORT1 to SHORT8 reach the other blocks. The stages switch between 0.64 and 1.00 V at every corner and crossing (inputs_block, schematic).
-     - The project's rows wake_logic (EN and RANGE at 1.2 V, 9.68 us at worst, ss_cold), standby_logic (EN at 0.5 V with RANGE and TRIM at 1.2 and 0.5 V, 0.018 uA at worst, ff_hot), iq_logic_low and iq_logic_high (pins at 1.2 and 0.5 V, 2.5 and 3.0 V input, tt, 21.4 and 86.5 uA), and the crossing record.
+     - The project's rows wake_logic (EN and RANGE at 1.2 V, 9.59 us at worst, ss_cold), standby_logic (EN at 0.5 V with RANGE and TRIM at 1.2 and 0.5 V, 0.018 uA at worst, ff_hot), iq_logic_low and iq_logic_high (pins at 1.2 and 0.5 V, 2.5 and 3.0 V input, tt, 21.4 and 86.5 uA), and the crossing record.
    * - E2
      - Load regulation was 1.4 to 1.75 mV/mA in high range and 15.8 mV/mA in low range, and at no load the output sat 0.56 to 0.97 % above 1.8 V, reaching +1.455 % at 3 sigma at ff_hot. The low range's own spread was wider still: 9.1 mV of sigma at tt gave 1.8365 V at 3 sigma at no load.
      - serious
@@ -185,7 +185,7 @@ The drawn core, its extracted netlist, the model and the datasheet were reviewed
      - The bias resistor was drawn as 52 segments with 51 bends, and its comment said 232 kOhm where 237.8 kOhm was simulated.
      - low
      - Twelve segments of 20.06 um, which extract as 237.99 um and 237.8 kOhm at tt, as the netlist's and the layout script's comments now say.
-     - LVS, and the bias_start row at every corner (1.36 us at worst, ff_hot).
+     - LVS, and the bias_start row at every corner (1.20 us at worst, ff_hot).
    * - E6
      - The reference diodes sat far from their copies, PBIAS coupled unevenly to its neighbours in one channel, the layout script carried two dead dummy lines, and the datasheet claimed interdigitation that is not drawn.
      - low
@@ -195,7 +195,7 @@ The drawn core, its extracted netlist, the model and the datasheet were reviewed
      - After EN was low for 0.2 or 2 us under 10 mA, the input current peaked at 64.8 mA at ff_hot and 80.6 mA at ff, 0 C and 3.0 V, against 60 mA of start-up current plus the load.
      - medium
      - The cap's gate-drain capacitance kicked its gate up when the driver turned on, and the stack that sets it took about 1 us to pull it back. A 0.4 pF MIM capacitor now holds the cap's gate (failure note Start-up current doubled after a short EN-low pulse).
-     - The project's row reenable_inrush, now at most 70 mA at every corner, 57.4 mA at worst (ff_hot, 2 us), and 60.5 mA at ff, 0 C and 3.0 V in the crossing record.
+     - The project's row reenable_inrush, now at most 70 mA at every corner, 58.8 mA at worst (ff_hot, 2 us), and 59.6 mA at ff, 0 C and 3.0 V in the crossing record.
    * - E8
      - The model had no TRIM or PG, read an X or Z on EN or RANGE as 0, did not check its input voltage or load, and could not be compiled without ngspice and the PDK.
      - serious
@@ -260,7 +260,7 @@ The revised plan, with trim segments at the foot of the divider, a power-good co
      - The buffer's GATE pull-up could only be gated by the EN pin, so at 2.5 V with EN at 1.2 V it drew about 2.8 uA a square through the driver, which broke the low-range quiescent row. The comparator had the same gap for ENB.
      - serious
      - fusrail_inputs gives ENI and ENB at VIN level to the bias, the EA, the buffer and the comparator.
-     - iq_logic_low and iq_logic_high at 2.5 and 3.0 V input (21.4 and 86.5 uA at tt), and the quiescent rows (20.3 and 83.6 uA). With low passives at tt the low range reaches 25.8 uA at 3.0 V with TRIM high, which the crossing record lists as missed.
+     - iq_logic_low and iq_logic_high at 2.5 and 3.0 V input (21.4 and 86.5 uA at tt), and the quiescent rows (20.3 and 83.3 uA). With low passives at tt the low range reaches 25.8 uA at 3.0 V with TRIM high, which the crossing record lists as missed.
    * - D2
      - The trim switches would have been driven at pin level, with about 0.1 V of overdrive at ss, 0 C with TRIM at 1.2 V and 0.4 to 1.1 uA of leakage at ff, 85 C with TRIM at 0.5 V, and bit 3 had no complement.
      - medium
@@ -275,9 +275,9 @@ The revised plan, with trim segments at the foot of the divider, a power-good co
      - A transmission gate at the PG taps would have been nearly off at 2.2 V, ss, 0 C, so the PG delay would have swung tenfold over the corners.
      - low
      - No switch sits at the taps. One input pair compares VREF with PGRISE and another with PGFALL, and PG steers the tail between them with switches on the tails' drains, which have nearly the whole input as gate drive.
-     - pg_rise, pg_fall and pg_wake at every corner (PG rises 0.37 us at worst after VOUT is within 1 %, ss_cold).
+     - pg_rise, pg_fall and pg_wake at every corner (PG rises 0.36 us at worst after VOUT is within 1 %, ss_cold).
    * - D5
      - The thresholds move with the trim code, to about 96.8 and 97.2 % rising and 94.7 and 95.3 % falling at codes 0111 and 1000.
      - low
      - None needed. The rows hold both thresholds at codes 0000, 0111 and 1000. Measured against the output settled at each code, the thresholds sit 0.3 to 0.6 % below the taps' 97 and 95 %, because the output settles about 0.4 % above its ideal trimmed value.
-     - pg_rise (96.47 to 96.98 %), pg_fall (94.39 to 94.94 %), pg_hysteresis (1.93 % at least), and the tt rows with 20 mismatch samples (96.17 to 97.33 % and 94.28 to 95.02 %).
+     - pg_rise (96.48 to 96.99 %), pg_fall (94.38 to 94.94 %), pg_hysteresis (1.93 % at least), and the tt rows with 20 mismatch samples (96.27 to 97.35 % and 94.17 to 95.10 %).
