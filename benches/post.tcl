@@ -370,30 +370,38 @@ proc post::ceiling {} {
     }
 }
 
-proc post::quiescent {} {
+# Input current in uA over the last quiescent window, which must find the
+# regulator alive.
+proc post::idle_current {table} {
     variable quiescent_window
-    set columns {v(vout) imon i(vin_meter)}
-    set table [load quiescent.txt $columns]
+    lassign [tail_means $table $quiescent_window {v(vout) imon i(vin_meter)}] vout ibias iin
+    require_alive $vout $ibias
+    return [expr {1e6 * $iin}]
+}
 
+# Magnitude of the input current in uA over the last quiescent window, which
+# must find the output off.
+proc post::off_current {table} {
+    variable quiescent_window
+    variable standby_vout_max
+    lassign [tail_means $table $quiescent_window {v(vout) i(vin_meter)}] vout iin
+    if {!($vout < $standby_vout_max)} {
+        error [format "output not off (vout %.4g V)" $vout]
+    }
+    return [expr {1e6 * abs($iin)}]
+}
+
+proc post::quiescent {} {
+    set table [load quiescent.txt {v(vout) imon i(vin_meter)}]
     attempt iq_ua {
-        lassign [tail_means $table $quiescent_window $columns] vout ibias iin
-        require_alive $vout $ibias
-        figure iq_ua [expr {1e6 * $iin}]
+        figure iq_ua [idle_current $table]
     }
 }
 
 proc post::standby {} {
-    variable quiescent_window
-    variable standby_vout_max
-    set columns {v(vout) i(vin_meter)}
-    set table [load standby.txt $columns]
-
+    set table [load standby.txt {v(vout) i(vin_meter)}]
     attempt ioff_ua {
-        lassign [tail_means $table $quiescent_window $columns] vout iin
-        if {!($vout < $standby_vout_max)} {
-            error [format "output not off (vout %.4g V)" $vout]
-        }
-        figure ioff_ua [expr {1e6 * abs($iin)}]
+        figure ioff_ua [off_current $table]
     }
 }
 
@@ -418,7 +426,6 @@ proc post::bias_start {} {
 proc post::logic_level {} {
     variable wake_band
     variable quiescent_window
-    variable standby_vout_max
     variable logic_switched
     variable chatter_high
     variable chatter_low
@@ -464,18 +471,12 @@ proc post::logic_level {} {
         }
         2 {
             attempt ioff_ua {
-                lassign [tail_means $table $quiescent_window {v(vout) i(vin_meter)}] level current
-                if {!($level < $standby_vout_max)} {
-                    error [format "output not off (vout %.4g V)" $level]
-                }
-                figure ioff_ua [expr {1e6 * abs($current)}]
+                figure ioff_ua [off_current $table]
             }
         }
         3 {
             attempt iq_ua {
-                lassign [tail_means $table $quiescent_window $columns] level ibias - current
-                require_alive $level $ibias
-                figure iq_ua [expr {1e6 * $current}]
+                figure iq_ua [idle_current $table]
             }
         }
     }
@@ -724,22 +725,24 @@ proc post::pg_kick {table t_edge} {
 }
 
 # Nominal output at a trim code, in two's complement with TRIM3 as sign.
-proc post::trim_target {code} {
+proc post::code_output {code} {
+    variable trim_target
     variable trim_step
     if {!($code >= 0 && $code <= 15 && $code == round($code))} {
         error "trim code $code is not 0 to 15"
     }
     set step [expr {$code >= 8 ? $code - 16 : $code}]
-    return [expr {1.8 * (1.0 + $trim_step * $step)}]
+    return [expr {$trim_target * (1.0 + $trim_step * $step)}]
 }
 
 # Mean output and bias over a span, which must find the regulator alive at
 # its code's own output.
 proc post::trimmed_output {table code t0 t1 where} {
+    variable trim_target
     set times [dict get $table time]
     set vout  [measure::mean $times [dict get $table v(vout)] $t0 $t1]
     set ibias [measure::mean $times [dict get $table imon] $t0 $t1]
-    require_alive [expr {$vout * 1.8 / [trim_target $code]}] $ibias $where
+    require_alive [expr {$vout * $trim_target / [code_output $code]}] $ibias $where
     return $vout
 }
 
