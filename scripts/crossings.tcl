@@ -110,6 +110,14 @@ proc crossings::simulate {arguments} {
     if {!$rerun} {
         return [join $command]
     }
+    # A run that misses a row exits non-zero and is still written to the
+    # record, so an old table must not stand in for one that was not written.
+    set at [lsearch -exact $arguments --out]
+    if {$at < 0} {
+        error "no --out folder in: [join $arguments]"
+    }
+    set out [lindex $arguments $at+1]
+    file delete -force [file join $out spec table.md]
     puts [join $command]
     if {[catch {exec {*}$command >@ stdout 2>@ stderr}] && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
         error "could not run: [join $command]"
