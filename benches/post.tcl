@@ -31,7 +31,7 @@ namespace eval post {
     variable benches {regulate wake accuracy stability load_step psrr quiescent
                       bias_start standby reenable ceiling range_change
                       core_ac load_release load_onset line_step supply_ramp
-                      logic_level trim power_good regulate_dc}
+                      logic_level trim power_good regulate_dc wake_gap}
 }
 
 # ==============================================================================
@@ -226,6 +226,38 @@ proc post::reenable {} {
         figure dip_mv       [expr {1000.0 * ($before - [measure::extreme $times $vout $t_fall $end min])}]
         figure t_recover_us [expr {1e6 * [measure::settle $times $vout $final 0.01 $t_rise]}]
         figure inrush_ma    [expr {1e3 * [measure::extreme $times [dict get $table i(vin_meter)] $t_rise $end max]}]
+    }
+}
+
+# EN low for a gap with the load off, then high again with the load back. The
+# wake-up runs from EN's second rise to the last entry within wake_band of the
+# output settled before the gap, with the bias alive at the end.
+proc post::wake_gap {} {
+    variable wake_band
+    variable settle_window
+    set table  [load wake_gap.txt {v(vout) imon v(en) i(vin_meter)}]
+    set times  [dict get $table time]
+    set vout   [dict get $table v(vout)]
+    set enable [dict get $table v(en)]
+    set end    [lindex $times end]
+    set names  {vout_before_v droop_mv vout_peak_v t_wake_us inrush_ma}
+
+    if {![attempt $names {
+        set high   [measure::extreme $times $enable [lindex $times 0] $end max]
+        set t_fall [measure::cross $times $enable [expr {0.5 * $high}] fall]
+        set t_rise [measure::cross $times $enable [expr {0.5 * $high}] rise $t_fall]
+        set before [settled_before $table $t_fall]
+    }]} {
+        return
+    }
+    figure vout_before_v $before
+    figure droop_mv      [expr {1000.0 * ($before - [measure::at $times $vout $t_rise])}]
+    figure vout_peak_v   [measure::extreme $times $vout $t_rise $end max]
+    figure inrush_ma     [expr {1e3 * [measure::extreme $times [dict get $table i(vin_meter)] $t_rise $end max]}]
+
+    attempt t_wake_us {
+        require_bias [lindex [tail_means $table $settle_window imon] 0]
+        figure t_wake_us [expr {1e6 * [measure::settle $times $vout $before $wake_band $t_rise]}]
     }
 }
 

@@ -4,7 +4,7 @@
 
 namespace eval crossings {
     variable config   benches/crossings.toml
-    variable benches  {regulate wake stability load_step psrr bias_start reenable logic_level trim power_good}
+    variable benches  {regulate wake wake_gap stability load_step psrr bias_start reenable logic_level trim power_good}
     variable corners  {ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high tt_rc_high tt_rc_low}
     variable ci_corners {tt ss_cold ff_hot}
     variable out      build/crossings

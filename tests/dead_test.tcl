@@ -5,9 +5,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-set benches  {quiescent load_step wake}
-set figures  {quiescent iq_ua load_step undershoot_mv wake t_wake_us}
-set rows     {iq_high iq_low undershoot wake_up wake_no_load}
+set benches  {quiescent load_step wake wake_gap}
+set figures  {quiescent iq_ua load_step undershoot_mv wake t_wake_us wake_gap t_wake_us}
+set rows     {iq_high iq_low undershoot wake_up wake_no_load wake_after_gap}
 set failures 0
 
 proc fail {message} {
