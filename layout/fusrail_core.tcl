@@ -95,6 +95,11 @@ array set device {
     xoffpm    {p   1     0.5   1   1   PMIR   ENI    VIN}
     xoffp     {p   2     0.5   1   1   PBIAS  ENI    VIN}
     xoffpc    {p   2     0.5   1   1   PCAS   ENI    VIN}
+    xpbsns    {p   2     2     1   1   PBRDY  PBIAS  VIN}
+    xpbsnk    {n   0.42  20    1   1   PBRDY  NBIAS  VSS}
+    xpboff    {n   1     0.5   1   1   PBRDY  ENB    VSS}
+    xpbsw     {p   2     0.5   1   1   PBPULL PBRDY  PBIAS}
+    xpbpull   {n   10    1     1   1   PBPULL NBIAS  VSS}
 
     dbeta     {n   5     5     1   1   VSS    VSS    VSS}
     dpmirror  {p   5     20    1   1   VIN    VIN    VIN}
@@ -890,7 +895,7 @@ set x [expr {$left + 5 * $step + [lindex [unit xn1] 5] + $group_gap}]
 lappend beta {*}[group $x [expr {$y + $lift}] {{c0 0 {xn2e xn2f xn2g xn2h dbeta}}}]
 set x [ring n c0 $beta 0 cb4]
 row [expr {$x + $ring_gap}] $y c0 {xnpb xinjsns xpcsnk xoffn}
-set y [tracks c0 {PMIR RS SNS ENB PCAS PBIAS NBIAS VSS FB FOLDB TAIL VREF FOLDA}]
+set y [tracks c0 {PMIR RS SNS PCAS ENB NBIAS VSS PBIAS VIN PBRDY PBPULL FB FOLDB TAIL VREF FOLDA}]
 
 # ==============================================================================
 # EA rows
@@ -909,10 +914,14 @@ dict set trunk_at RANGEI [expr {$x + 0.75}]
 # Twelve segments of 20.06 um keep it no taller than the quad and extract as
 # 237.99 um, which is 237.8 kOhm at tt.
 set high $top
-resistor xrs [expr {$x + $ring_gap}] $y c0 1
+set x [resistor xrs [expr {$x + $ring_gap}] $y c0 1]
 if {$top > $high} {
     error "xrs stands [expr {$top - $high}] um above the quad"
 }
+
+# PBIAS pull at start-up, beside xrs and facing down to the beta multiplier
+set x [row [expr {$x + $ring_gap}] $y c0 {xpbpull xpbsnk xpboff} 1]
+row [expr {$x + $well_gap}] $y c0 {xpbsw xpbsns} 1
 set y [tracks c1 {VSS FOLDB FB TAIL FOLDA VREF NBIAS TAILS RANGEI VIN}]
 
 # fold sources with the PBIAS diode and the NCAS source at their ends

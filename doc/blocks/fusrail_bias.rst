@@ -19,13 +19,15 @@ The multiplier is started by a kick driven from EN, which ends on the unit curre
 
 * An NMOS follower from VIN lifts NBIAS. It cannot lift NBIAS past the level at which the sense takes SNS down, so the unit current approaches its final value from below.
 * A weak NMOS pulls PMIR down, so that the mirror conducts without waiting for the pair.
-* A weak NMOS pulls PBIAS down, because the PBIAS branch alone would take several microseconds to discharge the EA's PMOS gates.
+* A weak NMOS pulls PBIAS down.
 
 Once the unit current is past 10 to 50 % of its final value, depending on corner and input, the sense wins and all three are off. The pull-up then draws its own current through the sense, about 0.85 uA at the typical corner.
 
 The same injector serves an EN edge, EN tied to a ramping input and a short EN-low pulse, so no one-shot is needed and none can overdrive NBIAS. It is the only path out of the zero-current state when EN is tied to a slowly ramping input. With xinjpu's gate moved to EN, the 10 us input-ramp case of the bias_start row gives no value at tt, ss_cold and ff_hot (`signoff sim signoff/fusrail.toml bias_start --corner tt,ss_cold,ff_hot --schematic` on a scratch copy, schematic).
 
-With EN low, ENB pulls NBIAS, NCAS and SNS to VSS and ENI pulls PMIR, PBIAS and PCAS to VIN. ENI and ENB come from EN's input stage (doc/blocks/fusrail_inputs.rst).
+PBIAS has a start-up pull of its own, because the injector lets go within about 0.1 us, and the PBIAS branch's one unit alone takes 1.5 to 2 us to bring PBIAS down across the 4 pF of the fold sources' gates. The EA's tail draws its current as soon as NBIAS is up, so during that time the fold nodes collapse onto the tail, and when the fold sources come on they throw the EA output to its clamp. A wake-up that starts from a charged output then overshoots (failure note Overshoot at a wake-up from a charged output). An NMOS of about ten units (xpbpull, 10/1 um on NBIAS) pulls PBIAS down through a PMOS switch (xpbsw) gated by PBRDY. A half-size copy of the PBIAS diode (xpbsns) drives PBRDY against 0.02 units (xpbsnk), so PBRDY rises and opens the switch about 0.1 V before PBIAS reaches its own level. PBIAS is then down within about 0.5 us, before the gate buffer's start-up current rises, and the EA is in its working state when the output nears its level. In regulation the pull carries no current and the sense draws its 0.02 units.
+
+With EN low, ENB pulls NBIAS, NCAS, SNS and PBRDY to VSS and ENI pulls PMIR, PBIAS and PCAS to VIN. ENI and ENB come from EN's input stage (doc/blocks/fusrail_inputs.rst).
 
 3. Results
 ----------
@@ -50,12 +52,12 @@ The table gives the block's figures from the schematic. The first five rows come
    * - Unit current sigma, 20 samples (%)
      - 1.9
      - 2.2
-     - 1.5
+     - 1.6
      - 3
    * - Supply current (uA)
-     - 4.32
-     - 3.26
-     - 6.31
+     - 4.34
+     - 3.28
+     - 6.34
      - 4 at tt
    * - NCAS margin (V)
      - 0.216
@@ -68,17 +70,17 @@ The table gives the block's figures from the schematic. The first five rows come
      - 0.307
      -
    * - Start, worst of six cases (us)
+     - 0.56
      - 0.60
-     - 0.58
-     - 1.39
+     - 1.53
      - 2 (row), 0.5 (wake plan)
 
-The unit current moves by -21 % and +41 % over the corners. The drawn core's own bench gives a sigma of 2.1, 2.4 and 1.7 % at the three corners (`signoff sim signoff/fusrail_core.toml core_bias --corner tt,ss_cold,ff_hot --schematic --samples 20`).
+The unit current moves by -21 % and +41 % over the corners.
 
-The crossing corners were run with `signoff sim benches/crossings.toml bias_start --corner ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,tt_rc_high,tt_rc_low --schematic`. The slowest start is 1.60 us at ss_hot. At ff_cold the re-enable case reads 2.73 us, because the bench's monitor copy steps by up to 15 % while NBIAS holds within 0.2 mV of its final value, which a scratch probe of NBIAS showed.
+The crossing corners were run with `signoff sim benches/crossings.toml bias_start --corner ss_hot,ff_hot_low,ff_cold,ss_cold_rc_low,ff_hot_rc_high,tt_rc_high,tt_rc_low --schematic`. The slowest start is 1.56 us at ss_hot.
 
 4. Budget misses
 ----------------
 
-* The supply current is 4.32 uA at the typical corner against 4 uA, because PBIAS has its own 1 uA branch and the injector's pull-up draws about 0.85 uA through the sense. The buffer's cap now takes 1 uA instead of 2 uA, and the quiescent current in low range is 19.57 uA at tt (`signoff sim signoff/fusrail.toml quiescent --corner tt --schematic`).
-* The start takes up to 1.39 us at ff_hot against the 0.5 us of the wake-up plan. The bias_start row's 2 us and the wake-up rows still hold.
+* The supply current is 4.34 uA at the typical corner against 4 uA, because PBIAS has its own 1 uA branch, the injector's pull-up draws about 0.85 uA through the sense, and the PBIAS pull's sense draws 0.02 units. The buffer's cap now takes 1 uA instead of 2 uA, and the quiescent current in low range is 20.20 uA at tt (`signoff sim signoff/fusrail.toml quiescent --corner tt --schematic`).
+* The start takes up to 1.53 us at ff_hot against the 0.5 us of the wake-up plan. The bias_start row's 2 us and the wake-up rows still hold.

@@ -4,9 +4,9 @@ fusrail_core
 1. Layout
 ---------
 
-The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 146 um by 201 um, 29379 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell. It grew from 25142 um² when the low-range fold sources and the EA's NMOS mirror were drawn at four times their area for the low range's accuracy, and it stands open in signoff/pending against the 25.6k um² aimed for.
+The core holds the input stages, the bias and the error amplifier, and is the only drawn part of the regulator. layout/fusrail_core.tcl draws it in Magic from the kit's device generators, and `make layout` writes build/gds/fusrail_core.gds. The cell is about 146 um by 204 um, 29729 um² as `signoff run signoff/fusrail_core.toml` reports it, with every port of cells/fusrail_core.spice labelled on metal4 in the top cell. It grew from 25142 um² when the low-range fold sources and the EA's NMOS mirror were drawn at four times their area for the low range's accuracy, and by 350 um² for the tracks of the bias's PBIAS pull, and it stands open in signoff/pending against the 25.6k um² aimed for.
 
-Devices stand in rows, and each row faces a routing channel of metal3 tracks, which every pin reaches on metal2. Nets that leave a channel run on metal4 trunks. The ports' trunks stand at the west edge, which faces the gate buffer and the divider, so EAOUT, NBIAS, ENI, ENB and the SHORT lines leave the core there. PBIAS, FOLDA and FOLDB run on west trunks too, and the other nets that span channels have trunks of their own over the rows, beside their devices. From the bottom, the rows hold the EN stage's hold pull-up, the input stages' NMOS with the injector's NMOS and the bias's off switches, the input stages' PMOS with the injector's pull-up, the bias's PMOS mirror, the beta multiplier, the cross-quad with the tail and the source resistor, the fold sources, the PMOS cascodes, the NMOS cascodes with the clamps and the mirror, and the gain string with its replicas.
+Devices stand in rows, and each row faces a routing channel of metal3 tracks, which every pin reaches on metal2. Nets that leave a channel run on metal4 trunks. The ports' trunks stand at the west edge, which faces the gate buffer and the divider, so EAOUT, NBIAS, ENI, ENB and the SHORT lines leave the core there. PBIAS, FOLDA and FOLDB run on west trunks too, and the other nets that span channels have trunks of their own over the rows, beside their devices. From the bottom, the rows hold the EN stage's hold pull-up, the input stages' NMOS with the injector's NMOS and the bias's off switches, the input stages' PMOS with the injector's pull-up, the bias's PMOS mirror, the beta multiplier, the cross-quad with the tail, the source resistor and the PBIAS pull, the fold sources, the PMOS cascodes, the NMOS cascodes with the clamps and the mirror, and the gain string with its replicas.
 
 The matched devices and the reference diodes are drawn as the table below gives.
 
@@ -32,6 +32,8 @@ The matched devices and the reference diodes are drawn as the table below gives.
      - one ring: dummy, xp2a, xp1, xp2b, dummy
    * - Source resistor xrs
      - one generator instance of 12 segments of 20.06 um beside the tail, which extracts as 237.99 um, 237.8 kOhm at tt
+   * - PBIAS pull xpbpull, xpbsnk, xpboff, xpbsw, xpbsns
+     - single devices in their own rings beside the source resistor, facing down onto the beta multiplier's channel
    * - Input stages
      - NMOS in one ring and PMOS in one ring, each in the order of the stages, the EN stage's four long pull-ups in a third
 
@@ -52,9 +54,9 @@ PBIAS runs only beside VIN, VSS, NBIAS, NCAS and PCAS, in every channel and amon
    * - DRC, KLayout and Magic
      - no violation
    * - LVS
-     - match, 122 devices and the 18 ports
+     - match, 129 devices and the 18 ports
    * - EA first pole into the driver gate (project row ea_pole, at least 0.8 MHz)
-     - 0.927 MHz at worst, low range at ss_cold, extracted
+     - 0.926 MHz at worst, low range at ss_cold, extracted
    * - Planted fault crossquad_diagonal, the INP diagonal of the cross-quad on the FB gate
      - caught by LVS
 
@@ -69,14 +71,14 @@ The core_ac bench drives FB through the divider's own 80 kOhm at the level of VR
      - ff_hot
    * - Low
      - 1.034
-     - 0.927
-     - 1.122
+     - 0.926
+     - 1.121
    * - High
-     - 2.430
-     - 2.371
-     - 2.481
+     - 2.431
+     - 2.372
+     - 2.482
 
-On the schematic core the low-range pole at ss_cold is 1.079 MHz (`signoff sim signoff/fusrail_core.toml core_ac --schematic`), so the layout costs it 14 %.
+On the schematic core the low-range pole at ss_cold is 1.078 MHz (`signoff sim signoff/fusrail_core.toml core_ac --schematic`), so the layout costs it 14 %.
 
 The planted fault injector_enable moves the injector pull-up's gate to ENI in the bias netlist and in this script alike. On a patched copy, built with `make layout`, `signoff sim signoff/fusrail.toml bias_start --corner tt -j 2` gives no value in any of its six cases, because the regulator is not alive afterwards, so the bias_start row fails.
 
@@ -99,9 +101,9 @@ The table gives the wiring capacitance of the nets that the loop is sensitive to
    * - VREP, the low-range replica
      - 11.5
    * - NBIAS
-     - 167.0
+     - 179.1
    * - PBIAS
-     - 299.5
+     - 312.5
    * - PBIAS to FOLDA and to FOLDB
      - 25.0 and 25.9
 
@@ -112,7 +114,7 @@ The regulator's rows in `signoff run signoff/fusrail.toml` simulate this extract
 4. The regulator on the extracted core
 --------------------------------------
 
-`make pex`, then `signoff sim signoff/fusrail.toml regulate wake stability --corner tt -j 2` and `signoff sim signoff/fusrail.toml bias_start quiescent standby --corner tt -j 2`, simulate the regulator at tt with this extracted core and the schematic buffer, pass device and divider. Every row printed is met, as the table below gives. Only tt was run.
+`signoff run signoff/fusrail.toml` simulates the regulator with this extracted core and the schematic buffer, pass device and divider at every corner. The table below gives its rows at tt, all met.
 
 .. list-table::
    :header-rows: 1
@@ -121,35 +123,38 @@ The regulator's rows in `signoff run signoff/fusrail.toml` simulate this extract
      - Figure at tt
      - Limit
    * - regulate_typ and regulate, 1 mA, both ranges
-     - 1.7969 to 1.8064 V
+     - 1.7906 to 1.8000 V
      - 1.773 to 1.827 V
    * - wake_up
-     - 6.93 us
+     - 7.54 us
      - 20 us
    * - wake_no_load, both ranges
-     - 7.15 us
+     - 7.69 us
+     - 20 us
+   * - wake_after_gap, both ranges, no load and full load, 0.3 and 2 ms
+     - 3.17 us
      - 20 us
    * - inrush_peak, both ranges
-     - 40.95 mA
+     - 36.76 mA
      - 60 mA
    * - phase_margin_low
-     - 72.97 deg
+     - 69.11 deg
      - 45 deg
    * - phase_margin_high
-     - 74.67 deg
+     - 65.81 deg
      - 45 deg
    * - gain_margin_high
-     - 23.13 dB
+     - 23.68 dB
      - 10 dB
    * - bias_start, six cases
-     - 0.616 us
+     - 0.629 us
      - 2 us
    * - iq_low
-     - 19.34 uA
+     - 20.31 uA
      - 25 uA
    * - iq_high
-     - 85.37 uA
+     - 83.28 uA
      - 120 uA
    * - disabled_current, 85 C
-     - 0.0014 uA
+     - 0.0015 uA
      - 1 uA

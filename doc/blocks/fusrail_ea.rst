@@ -88,7 +88,7 @@ The table gives the EA's currents and output point at the typical corner, from t
      - 1.080
      - EA output at half load
 
-Each fold source supplies more than the whole tail, so that a fold node cannot collapse while the pair is steered hard during wake-up. The low-range ratio is least at ss_cold, where 3.04 uA a side faces a 2.40 uA tail. The fold devices run at a small Vsd set by the PCAS margin and give less current than their ratio to the PBIAS diode.
+Each fold source supplies more than the whole tail, so that a fold node cannot collapse while the pair is steered hard during wake-up. The sources conduct only once PBIAS is down, while the tail draws its current as soon as NBIAS is up, so the bias pulls PBIAS down within about 0.5 us of EN (doc/blocks/fusrail_bias.rst, section 2). Without that pull both fold nodes fall onto the tail for 1.5 to 2 us and then throw OUT to its clamp, which overshoots a wake-up from a charged output. The low-range ratio is least at ss_cold, where 3.04 uA a side faces a 2.40 uA tail. The fold devices run at a small Vsd set by the PCAS margin and give less current than their ratio to the PBIAS diode.
 
 4. Gain and stability
 ---------------------
