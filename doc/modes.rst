@@ -51,99 +51,99 @@ The figures are given in the table below.
    * - load_release
      - Load release, 10 to 0.1 mA
      - tt
-     - 9.73
-     - 9.73
+     - 9.66
+     - 9.66
+     - 1.08
+     -
+     -
+     - extracted
+   * - load_release
+     - Load release, 10 to 0.1 mA
+     - ss_cold
+     - 11.41
+     - 11.41
      - 1.11
      -
      -
      - extracted
    * - load_release
      - Load release, 10 to 0.1 mA
-     - ss_cold
-     - 11.53
-     - 11.53
-     - 1.16
-     -
-     -
-     - extracted
-   * - load_release
-     - Load release, 10 to 0.1 mA
      - ff_hot
-     - 9.25
-     - 9.25
-     - 1.16
+     - 9.19
+     - 9.19
+     - 1.12
      -
      -
      - extracted
    * - load_onset
      - Load step, 0 to 10 mA
      - tt
-     - 12.29
-     - -12.28
-     - 0.72
+     - 14.94
+     - -14.84
+     - 0.69
      -
      -
      - extracted
    * - load_onset
      - Load step, 0 to 10 mA
      - ss_cold
-     - 14.11
-     - -14.11
-     - 0.82
+     - 14.46
+     - -14.44
+     - 0.79
      -
      -
      - extracted
    * - load_onset
      - Load step, 0 to 10 mA
      - ff_hot
-     - 14.47
-     - -14.42
-     - 0.51
+     - 19.18
+     - -19.05
+     - 0.56
      -
      -
      - extracted
    * - line_step
      - Input step, 2.2 to 3.0 V
      - tt
-     - 3.27
-     - 2.93
+     - 3.25
+     - 2.96
+     - 1.26
+     -
+     -
+     - extracted
+   * - line_step
+     - Input step, 3.0 to 2.2 V
+     - tt
+     - 3.58
+     - -2.96
      - 1.25
      -
      -
      - extracted
    * - line_step
-     - Input step, 3.0 to 2.2 V
-     - tt
-     - 3.59
-     - -2.93
-     - 1.22
-     -
-     -
-     - extracted
-   * - line_step
      - Input step, 2.2 to 3.0 V
      - ss_cold
-     - 3.44
-     - 3.40
-     - 1.28
+     - 3.39
+     - 3.39
+     - 1.30
      -
      -
      - extracted
    * - line_step
      - Input step, 3.0 to 2.2 V
      - ss_cold
-     - 4.35
-     - -3.40
-     - 1.21
+     - 3.92
+     - -3.39
+     - 1.25
      -
      -
      - extracted
    * - line_step
      - Input step, 2.2 to 3.0 V
      - ff_hot
-     - 3.28
-     - 2.79
-     - 1.22
+     - 3.25
+     - 2.83
+     - 1.23
      -
      -
      - extracted
@@ -151,8 +151,8 @@ The figures are given in the table below.
      - Input step, 3.0 to 2.2 V
      - ff_hot
      - 3.62
-     - -2.79
-     - 1.23
+     - -2.83
+     - 1.24
      -
      -
      - extracted
@@ -162,8 +162,8 @@ The figures are given in the table below.
      -
      -
      -
-     - 1.8066
-     - 1.8066
+     - 1.8000
+     - 1.8000
      - extracted
    * - supply_ramp
      - Input ramp from 0 over 1 ms
@@ -171,8 +171,8 @@ The figures are given in the table below.
      -
      -
      -
-     - 1.8057
-     - 1.8057
+     - 1.7988
+     - 1.7988
      - extracted
    * - supply_ramp
      - Input ramp from 0 over 1 ms
@@ -180,8 +180,8 @@ The figures are given in the table below.
      -
      -
      -
-     - 1.8088
-     - 1.8088
+     - 1.8026
+     - 1.8026
      - extracted
 
 The runs were made with the commands below, one a bench and corner.

@@ -105,7 +105,7 @@ The table gives the trim rows at each corner from the same run, on the extracted
      - ff_hot
      - Limit
    * - Least step (%)
-     - 0.222
+     - 0.223
      - 0.224
      - 0.220
      - 0.15
@@ -125,24 +125,24 @@ The table gives the trim rows at each corner from the same run, on the extracted
      - 1.847
      - 1.8
    * - EA output below its rail at 0111 (mV)
-     - 1045
-     - 963
-     - 1152
+     - 1048
+     - 965
+     - 1155
      -
    * - Steps over 20 samples (%)
-     - 0.220 to 0.276
-     - 0.222 to 0.279
-     - 0.217 to 0.271
+     - 0.221 to 0.276
+     - 0.223 to 0.279
+     - 0.218 to 0.272
      - 0.15 to 0.35
    * - Untrimmed error at 0000, 20 samples (%)
-     - -0.692 to -0.009
-     - -0.788 to -0.056
-     - -0.572 to +0.073
+     - -0.728 to -0.203
+     - -0.826 to -0.271
+     - -0.610 to -0.097
      -
    * - Trimmed error, mean and 3 sigma (%)
-     - -0.194 to +0.237
-     - -0.214 to +0.194
-     - -0.235 to +0.200
+     - -0.213 to +0.185
+     - -0.236 to +0.247
+     - -0.223 to +0.242
      - -0.25 to 0.25
    * - Samples trimmed to an end code
      - 0 of 20
@@ -152,7 +152,7 @@ The table gives the trim rows at each corner from the same run, on the extracted
 
 Every row is met at every corner. At ss_cold the pass device has about 0.37 V across it at code 0111, and the EA output still sits 0.96 V below its rail, so the top code regulates.
 
-The trimmed error is set by the step. Its 3 sigma is close to the 0.87 of a step that a uniform spread between the codes would give, so the margin to the 0.25 % limit is 0.013 % at tt and 0.015 % at ff_hot. A smaller step would cost the downward range, whose margin is 0.047 % at ff_hot.
+The trimmed error is set by the step. Its 3 sigma is close to the 0.87 of a step that a uniform spread between the codes would give, so the margin to the 0.25 % limit is 0.003 % at ss_cold and 0.008 % at ff_hot. A smaller step would cost the downward range, whose margin is 0.047 % at ff_hot.
 
 4. Verification
 ---------------

@@ -133,4 +133,4 @@ The swapped-tap fault of the planted faults was applied to a scratch copy and ru
 
 * The output settles about 0.4 % above its trimmed value at 1 mA, because of the EA's gain error, and code 0111 lowers both thresholds by another 0.17 %. The least margin is therefore at ff_hot and code 0111, 0.42 % on both thresholds, and 0.19 % in the worst mismatch sample at tt.
 * The thresholds are taken on a ramp of 2 mV/us, which is 0.6 mV of output in PG's delay of about 0.3 us. A faster overload makes PG later in both directions, which widens the hysteresis.
-* The block is schematic only, with estimated wire loads in the top level. The figures above were taken on the schematic core before the bias filter and the divider's present set point. In `signoff run signoff/fusrail.toml`, on the extracted core with both in place and the overload at 2 mV/us, the thresholds are 96.48 to 96.99 % rising and 94.38 to 94.94 % falling over the three codes and corners, the hysteresis is at least 1.93 %, the VREF kick at most 0.55 mV, and PG rises at most 0.36 us after the output is within 1 % (ss_cold). With 20 mismatch samples at tt the thresholds span 96.27 to 97.35 % and 94.17 to 95.10 %. The power-good bench also runs at the seven crossings without mismatch and meets every row there (doc/crossings.rst). The bias_start row reads 1.20 us at worst (ff_hot) and 1.98 us at ss, 85 C and 2.2 V in the crossing record.
+* The block is schematic only, with estimated wire loads in the top level. The figures above were taken on the schematic core before the bias filter and the divider's present set point. In `signoff run signoff/fusrail.toml`, on the extracted core with both in place and the overload at 2 mV/us, the thresholds are 96.48 to 96.99 % rising and 94.38 to 94.94 % falling over the three codes and corners, the hysteresis is at least 1.93 %, the VREF kick at most 0.46 mV, and PG rises at most 0.37 us after the output is within 1 % (ss_cold). With 20 mismatch samples at tt the thresholds span 96.31 to 97.30 % and 94.25 to 95.16 %. The power-good bench also runs at the seven crossings without mismatch and meets every row there (doc/crossings.rst). The bias_start row reads 1.14 us at worst (ff_hot) and 1.71 us at ss, 85 C and 2.2 V in the crossing record.
