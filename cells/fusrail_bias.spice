@@ -71,12 +71,11 @@ xinjpb PBIAS SNS VSS   VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0
 * ==============================================================================
 * PBIAS pull at start-up
 * ==============================================================================
-* The EA's tail draws its current as soon as NBIAS is up, but xnpb alone needs
-* 1.5 to 2 us to bring PBIAS down across the 4 pF of the fold sources' gates.
-* Meanwhile the fold nodes collapse onto the tail and then throw the EA output
-* to its rail, which overshoots a wake-up that starts from a charged output.
-* A pull of about ten units holds PBIAS down until a copy of the fold sources
-* conducts, and lets go some 0.1 V short of PBIAS's own level.
+* xnpb alone takes 1.5 to 2 us to bring PBIAS down across the fold sources'
+* 4 pF, while the tail conducts at once, so the fold nodes collapse and then
+* throw the EA output to its clamp, which overshoots a wake-up from a charged
+* output. A pull of about ten units holds PBIAS down until a copy of the fold
+* sources conducts, some 0.1 V short of PBIAS's own level.
 
 * ready sense, a half-size copy of the PBIAS diode against 0.02 units
 xpbsns  PBRDY  PBIAS VIN    VIN sky130_fd_pr__pfet_g5v0d10v5 w=2    l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
