@@ -14,7 +14,7 @@ fusrail wake_gap: wake-up from a charged output after an EN-low gap
 * output. Both return after t_gap. A share of 1 is the range's full load.
 .param iload={load_share*(1m+9m*range)}
 .param t_drop=20u t_rise={t_drop+t_gap}
-.csparam t_stop={t_drop+t_gap+100u}
+.csparam t_stop={t_rise+100u}
 .csparam t_max={max(0.5u,t_gap/2000)}
 
 vensrc   ensrc   0 pwl(0 {enable*vdd} {t_drop} {enable*vdd} {t_drop+10n} 0 {t_rise} 0 {t_rise+10n} {enable*vdd})
