@@ -20,4 +20,4 @@ The time step matters here. With the step limited only to 5 us, a 10 ms gap at f
 
 The bias pulls PBIAS down with about ten units while a half-size copy of the PBIAS diode carries less than 0.02 units, and lets go about 0.1 V short of PBIAS's own level (five devices, xpbsns, xpbsnk, xpboff, xpbsw and xpbpull). PBIAS then reaches its level within about 0.5 us, the EA is in its working state before the start-up current rises, and the approach is the loop's own. A soft start on the reference was tried first on the schematic, a res_high_po and MIM filter ahead of the INP gates, held at FB while EN was low. With 400 kOhm and 8 pF it met the gap cases at tt and ff_hot, but the wake-up from 0 V grew to 19.0 us at ss_cold. With 200 kOhm the filter had settled before the EA was ready, and ff_hot still peaked at 1.844 V. With 2 pF the fold nodes' swing kicked the filtered reference 46 mV above VREF.
 
-With the fix the wake_after_gap row reads 4.57 us at worst (ss_cold, high range, 10 mA, 2 ms), the output peaks at most 0.47 % above its level before the gap, and the bias_start row moves from 1.20 to 1.14 us at ff_hot (`signoff run signoff/fusrail.toml`, extracted core). Gaps of 1, 5, 10 and 40 ms, the last with the output down to about 0.6 V, both ranges, no load and full load, at tt, ss_cold, ff_hot and the crossings ss, 85 C, 2.2 V, ff, 85 C, 2.2 V and ff, 0 C, 3.0 V came within 1 % in 11.4 us at worst, with a peak at most 0.71 % above the level before the gap (`signoff sim benches/crossings.toml wake_gap --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold --at range=0,1 --at load_share=0,1 --at t_gap=1e-3,5e-3,1e-2,4e-2`, extracted core). The core grew from 29379 to 29729 um², for three tracks in one channel. The quiescent current in low range rises by about 0.02 uA.
+With the fix the wake_after_gap row reads 4.57 us at worst (ss_cold, high range, 10 mA, 2 ms), the output peaks at most 0.47 % above its level before the gap, and the bias_start row moves from 1.20 to 1.14 us at ff_hot (`signoff run signoff/fusrail.toml`, extracted core). Gaps of 1, 5, 10 and 40 ms, the last with the output down to about 0.6 V, both ranges, no load and full load, at tt, ss_cold, ff_hot and the crossings ss, 85 C, 2.2 V, ff, 85 C, 2.2 V and ff, 0 C, 3.0 V came within 1 % in 11.4 us at worst, with a peak at most 0.71 % above the level before the gap (`signoff sim benches/crossings.toml wake_gap --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold --at range=0,1 --at load_share=0,1 --at t_gap=1e-3,5e-3,1e-2,4e-2`, extracted core). The five devices were first placed in the row beside the beta multiplier, which widened the core to 34228 um², so they now sit beside the source resistor, facing down onto the same channel, whose track order keeps the new nets above the lower row's where their stubs meet. The core grew from 29379 to 29729 um², for three tracks in that channel. The quiescent current in low range rises by about 0.02 uA.
